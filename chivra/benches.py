@@ -1,0 +1,270 @@
+# ----------------------------------------------------------------------------
+# chivra/benches.py : figures of each bench from its run folder
+# ----------------------------------------------------------------------------
+"""Usage: python3 -m chivra.benches BENCH [FOLDER]
+
+Reads the waveform files that the deck BENCH wrote in FOLDER (default
+$SIGNOFF_DIR) and prints its figures as "name = number". Exits non-zero,
+printing no figure, when the run or a measurement failed.
+"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from chivra import measure, noise_budget, spice
+from chivra.measure import MeasureError
+from chivra.spice import SimulationError
+
+BAND = (0.1e9, 1.5e9)
+NOISE_BAND = (0.2e9, 1.5e9)
+STABILITY_BAND = (10e6, 20e9)
+TONE = 1e9
+
+
+def echoed(log, name):
+    """A value that the deck echoed as 'name = number'."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"'{name}' echoed {len(found)} times in the log")
+    try:
+        value = float(found[0])
+    except ValueError as exc:
+        raise MeasureError(f"'{name}' is not a number: {found[0]}") from exc
+    if not math.isfinite(value):
+        raise MeasureError(f"'{name}' is not finite")
+    return value
+
+
+def complex_columns(data, count):
+    if data.shape[1] != 3 * count:
+        raise MeasureError(f"expected {3 * count} columns, found {data.shape[1]}")
+    frequency = data[:, 0]
+    return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+
+
+def real_columns(data, count):
+    if data.shape[1] != 2 * count:
+        raise MeasureError(f"expected {2 * count} columns, found {data.shape[1]}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+# ----------------------------------------------------------------------------
+# small-signal benches
+# ----------------------------------------------------------------------------
+def sparam(folder, log):
+    frequency, (s11, s12, s21, s22) = complex_columns(measure.load(folder / "sparam.dat"), 4)
+    k_min, delta_max, _ = measure.stability(*(measure.band(frequency, s, *STABILITY_BAND)
+                                              for s in (s11, s12, s21, s22)))
+    impedance = 50 * (1 + s11) / (1 - s11)
+    return {
+        "s21_min_db": float(np.min(db(measure.band(frequency, s21, *BAND)))),
+        "s11_max_db": float(np.max(db(measure.band(frequency, s11, *BAND)))),
+        "s21_1g_db": measure.at_frequency(frequency, db(s21), TONE),
+        "s11_1g_db": measure.at_frequency(frequency, db(s11), TONE),
+        "s22_max_db": float(np.max(db(measure.band(frequency, s22, *BAND)))),
+        "k_min": k_min,
+        "delta_max": delta_max,
+        "rin_1g_ohm": measure.at_frequency(frequency, impedance.real, TONE),
+        "rin_1g5_ohm": measure.at_frequency(frequency, impedance.real, 1.5e9),
+        "i_total_ma": echoed(log, "i_total_ma"),
+        "m1_cgg_ff": echoed(log, "m1_cgg_ff"),
+    } | interstage(folder)
+
+
+def interstage(folder):
+    """Stage 2 gain from D1 to D2 at 1 GHz and the -3 dB point of D2 against 0.1 GHz."""
+    frequency, (drain1, drain2, output) = complex_columns(measure.load(folder / "interstage.dat"), 3)
+    gain = db(drain2 / drain1)
+    reference = measure.at_frequency(frequency, gain, 0.1e9)
+    above = frequency > 0.1e9
+    low = np.nonzero(above & (gain < reference - 3))[0]
+    if low.size == 0:
+        raise MeasureError("D2 response does not fall 3 dB inside the sweep")
+    return {"stage2_gain_1g_db": measure.at_frequency(frequency, gain, TONE),
+            "d2_pole_ghz": float(frequency[low[0]] / 1e9),
+            "follower_gain_1g_db": measure.at_frequency(frequency, db(output / drain2), TONE)}
+
+
+def noise(folder, log):
+    frequency, (input_noise, _) = real_columns(measure.load(folder / "noise.dat"), 2)
+    figure = measure.noise_figure_db(input_noise)
+    figures = {
+        "nf_max_db": float(np.max(measure.band(frequency, figure, *NOISE_BAND))),
+        "nf_1g_db": measure.at_frequency(frequency, figure, TONE),
+        "nf_min_db": float(np.min(measure.band(frequency, figure, *NOISE_BAND))),
+    }
+    raw = spice.read_raw(folder / "noise_devices.raw")
+    index = int(np.argmin(np.abs(np.real(raw["frequency"]) - TONE)))
+    factor = 10 ** (figures["nf_1g_db"] / 10) - 1
+    for group, share in noise_budget.groups(noise_budget.shares(raw, index)).items():
+        figures[f"f_{group}_1g"] = share * factor
+    return figures
+
+
+def loop(folder, log):
+    resistance = echoed(log, "rf_ohm")
+    if not 50 < resistance < 5000:
+        raise MeasureError(f"RF reads {resistance:g} ohm")
+    frequency, (gate_v, drain_v) = complex_columns(measure.load(folder / "loop_v.dat"), 2)
+    frequency_i, (gate_i, drain_i) = complex_columns(measure.load(folder / "loop_i.dat"), 2)
+    if len(frequency) != len(frequency_i) or np.any(frequency != frequency_i):
+        raise MeasureError("the two injections were swept differently")
+    gain = loop_from_injection(gate_v, gate_i, drain_i, resistance)
+    margin, crossing = measure.phase_margin(frequency, gain)
+    if margin is None:
+        raise MeasureError("stage 1 loop gain is below 1 at the lowest frequency")
+    return {
+        "pm_deg": margin,
+        "loop_unity_ghz": crossing / 1e9,
+        "loop_gain_low_db": float(db(gain[0])),
+        "rf_ohm": resistance,
+    }
+
+
+def loop_from_injection(gate_v, gate_i, drain_i, resistance, injected=1.0):
+    """Return ratio of a loop broken at a resistor's end, injected as a Norton current.
+
+    gate_v: forward-side voltage under the voltage probe (its Norton current into
+    the gate node); gate_i and drain_i: node voltages under the shunt current.
+    """
+    returned = gate_v - resistance * injected
+    voltage_ratio = -returned / gate_v
+    current_into_return = (gate_i - drain_i) / resistance
+    current_into_forward = injected - current_into_return
+    current_ratio = current_into_return / current_into_forward
+    return measure.loop_gain(voltage_ratio, current_ratio)
+
+
+# ----------------------------------------------------------------------------
+# large-signal and timing benches
+# ----------------------------------------------------------------------------
+def levels(time, amplitude, tolerance=1e-6):
+    """Spans of constant source amplitude: (start, stop, amplitude)."""
+    spans, start = [], 0
+    for index in range(1, len(time) + 1):
+        if index == len(time) or abs(amplitude[index] - amplitude[start]) > tolerance * max(abs(amplitude[start]), 1e-9):
+            if time[index - 1] - time[start] > 5e-9:
+                spans.append((time[start], time[index - 1], float(amplitude[start])))
+            start = index
+    return spans
+
+
+def p1db(folder, log):
+    time, (amplitude, output, drain1, drain2, rfout) = real_columns(measure.load(folder / "p1db.dat"), 5)
+    spans = levels(time, amplitude)
+    if len(spans) < 8:
+        raise MeasureError(f"found {len(spans)} tone levels, expected at least 8")
+    powers, gains = [], []
+    for start, stop, emf in spans:
+        window_start = stop - math.floor((stop - start) / 2 * TONE) / TONE
+        out = measure.tone_amplitude(time, output, TONE, window_start, stop)
+        powers.append(float(measure.dbm(emf / 2)))
+        gains.append(20 * math.log10(2 * out / emf))
+    point = measure.compression_point(powers, gains, gains[0])
+    return {"ip1db_dbm": point, "gain_small_db": gains[0], "gain_last_db": gains[-1]}
+
+
+def power(folder, log):
+    time, (current,) = real_columns(measure.load(folder / "power.dat"), 1)
+    supply = echoed(log, "vsupply")
+    window = (time >= 0.8e-6) & (time <= 1.2e-6)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("power window holds too few points")
+    average = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    figures = {"p_active_mw": float(average * supply * 1e3), "i_active_ma": float(average * 1e3)}
+    for name in ("i_stage1_ma", "i_stage2_ma", "i_buffer_ma", "i_bias_ma", "vgs1_v", "gm1_ms",
+                 "vds1_v", "vdsat1_v"):
+        figures[name] = echoed(log, name)
+    return figures
+
+
+def window_average(time, values, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds too few points")
+    return float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def pd(folder, log):
+    time, (current, enable) = real_columns(measure.load(folder / "pd.dat"), 2)
+    first = -window_average(time, current, 6e-6, 7e-6) * 1e6
+    late = -window_average(time, current, 11e-6, 12e-6) * 1e6
+    at_op = echoed(log, "i_pd_op_ua")
+    return {"i_pd_ua": max(first, late, at_op), "i_pd_window_ua": first,
+            "i_pd_late_ua": late, "i_pd_op_ua": at_op}
+
+
+def rising_edge(time, signal, level):
+    """Time of the first upward crossing of level, interpolated."""
+    crossings = np.nonzero((signal[:-1] <= level) & (signal[1:] > level))[0]
+    if crossings.size == 0:
+        raise MeasureError("no rising edge")
+    index = crossings[0] + 1
+    share = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def wake(folder, log):
+    time, (output, enable, enable_rf, rfout) = real_columns(measure.load(folder / "wake.dat"), 4)
+    edge = rising_edge(time, enable, 0.5 * np.max(enable))
+    ends, amplitude = measure.envelope(time, output, TONE)
+    settle, final = measure.settling_time(ends, amplitude, edge)
+    falling = rising_edge(time, -enable_rf, -0.5 * np.max(enable_rf))
+    return {"t_wake_ns": settle * 1e9, "t_enb_rf_ns": (falling - edge) * 1e9,
+            "wake_gain_db": 20 * math.log10(2 * final / 6.324555e-3)}
+
+
+def burst(folder, log):
+    time, (output, enable, source) = real_columns(measure.load(folder / "burst.dat"), 3)
+    emf = measure.tone_amplitude(time, source, TONE, 700e-9, 900e-9)
+    awake = measure.tone_amplitude(time, output, TONE, 700e-9, 900e-9)
+    asleep = measure.tone_amplitude(time, output, TONE, 1000e-9, 1100e-9)
+    return {"gain_db": 20 * math.log10(2 * awake / emf),
+            "off_gain_db": 20 * math.log10(2 * max(asleep, 1e-12) / emf)}
+
+
+def startup(folder, log):
+    time, currents = real_columns(measure.load(folder / "startup.dat"), 6)
+    finals = [abs(window_average(time, current, 13e-6, 14e-6)) for current in currents]
+    reference, stage1 = finals[:3], finals[3:]
+    figures = {"iref_ua": min(reference) * 1e6, "i1_ma": min(stage1) * 1e3}
+    for case, ref, first in zip("abc", reference, stage1):
+        figures[f"iref_{case}_ua"] = ref * 1e6
+        figures[f"i1_{case}_ma"] = first * 1e3
+    return figures
+
+
+BENCHES = {"sparam": sparam, "noise": noise, "loop": loop, "p1db": p1db, "power": power,
+           "pd": pd, "wake": wake, "startup": startup, "burst": burst}
+
+
+def main(argv):
+    if not argv or argv[0] not in BENCHES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        log = measure.check_log(folder / "run.log")
+        figures = BENCHES[argv[0]](folder, log)
+    except (SimulationError, OSError, ValueError) as exc:
+        print(f"{argv[0]}: measurement failed: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{argv[0]}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

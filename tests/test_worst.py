@@ -1,0 +1,40 @@
+# ----------------------------------------------------------------------------
+# tests/test_worst.py : worst-value picks of the bench figures
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from chivra import benches
+
+LOG = "i_total_ma = 13\nm1_cgg_ff = 300\n"
+
+
+def write_sparam(path, frequency, s21, s11):
+    rows = []
+    for f, gain, match in zip(frequency, s21, s11):
+        values = [match, 0.001, gain, 0.1]
+        rows.append(" ".join(f"{f:.6e} {v.real:.9e} {v.imag:.9e}" for v in map(complex, values)))
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_sparam_band_worst_in_either_order(tmp_path, order):
+    frequency = np.array([0.05e9, 0.1e9, 0.5e9, 1.0e9, 1.5e9, 3e9])
+    s21 = np.array([1.0, 5.0, 4.0, 6.0, 4.5, 2.0])
+    s11 = np.array([0.9, 0.2, 0.3, 0.1, 0.25, 0.8])
+    # sweeps rise in frequency, so reverse the values and keep the grid
+    write_sparam(tmp_path / "sparam.dat", frequency, s21[order], s11[order])
+    figures = benches.sparam(tmp_path, LOG)
+    inside = slice(1, 5)
+    assert figures["s21_min_db"] == pytest.approx(20 * np.log10(np.min(s21[order][inside])))
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(np.max(s11[order][inside])))
+
+
+@pytest.mark.parametrize("first, late, at_op", [(0.5, 0.3, 0.2), (0.2, 0.3, 0.5), (0.3, 0.5, 0.2)])
+def test_power_down_takes_the_greatest(tmp_path, first, late, at_op):
+    time = np.arange(0, 12.001e-6, 10e-9)
+    current = np.where(time < 9e-6, -first, -late) * 1e-6
+    (tmp_path / "pd.dat").write_text("".join(f"{t:.6e} {i:.6e} {t:.6e} 0\n" for t, i in zip(time, current)))
+    figures = benches.pd(tmp_path, f"i_pd_op_ua = {at_op}\n")
+    assert figures["i_pd_ua"] == pytest.approx(max(first, late, at_op), rel=1e-6)
+    assert figures["i_pd_window_ua"] == pytest.approx(first, rel=1e-6)
