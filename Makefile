@@ -26,10 +26,12 @@ pytest:
 typical:
 	signoff sim signoff/chivra.toml $(BENCHES) --corner tt
 
-# every configuration, whole
+# every configuration, whole, then what stays open and every bench figure
 signoff:
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; signoff run $$config; done
+	@echo "== signoff/pending"; cat signoff/pending
+	@echo "== bench figures"; $(PYTHON) -m chivra.figures
 
 test: tables pytest signoff
 

@@ -114,8 +114,8 @@ XCT     VTAIL      VSS                            sky130_fd_pr__cap_mim_m3_1  w=
 * VCAS1: V_GS of an M2 replica on 6.8 kohm, so V_DS1 is near V_DSsat1 + 0.15 V
 XMC1C   vcas1_rep  pgate        VDD          VDD  sky130_fd_pr__pfet_01v8     W=0.97   L=0.5   nf=1  ad=0.2813 as=0.2813 pd=2.52 ps=2.52
 XMC1V   vcas1_rep  vr_mirror    VDD          VDD  sky130_fd_pr__pfet_01v8     W=17.51  L=0.5   nf=3  ad=3.385 as=3.385 pd=24.51 ps=24.51
-* replica of M2, W 320/100 at I1/100, 14 uA/um, gm/ID 12 (tt table, L 0.15)
-XM2R    vcas1_rep  vcas1_rep    m2_source    VSS  sky130_fd_pr__nfet_01v8     W=3.2    L=0.15  nf=1  ad=0.928 as=0.928 pd=6.98 ps=6.98
+* replica of M2, W 240/100 at I1/100, 20 uA/um, gm/ID 10.4 (tt table, L 0.15)
+XM2R    vcas1_rep  vcas1_rep    m2_source    VSS  sky130_fd_pr__nfet_01v8     W=2.4    L=0.15  nf=1  ad=0.696 as=0.696 pd=5.38 ps=5.38
 * 5 kohm into the decap, a 16 MHz pole on the branch noise
 XRCF    vcas1_rep  VCAS1        VSS               sky130_fd_pr__res_high_po   w=1      l=13.2
 XRX1    m2_source  VSS          VSS               sky130_fd_pr__res_high_po   w=1      l=19.7

@@ -12,16 +12,16 @@ CCINB  RFIN  VSS    0.52p
 CG1    G1    VSS    20f
 
 * common source and cascode
-* gm/ID 13.9, 8.4 uA/um, fT 25 GHz, 0.73 fF/um (tt table, L 0.15, V_DS 0.3)
-XM1    X1    G1     VSS   VSS  sky130_fd_pr__nfet_01v8 W=560 L=0.15 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82
-* gm/ID 11.7, 14.9 uA/um, fT 36 GHz (tt table, L 0.15, V_DS 0.3)
-XM2    D1    VCAS1  X1    VSS  sky130_fd_pr__nfet_01v8 W=320 L=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+* gm/ID 14.2, 7.6 uA/um, fT 24 GHz, 0.73 fF/um (tt table, L 0.15, V_DS 0.3)
+XM1    X1    G1     VSS   VSS  sky130_fd_pr__nfet_01v8 W=640 L=0.15 nf=64 ad=92.8 as=95.7 pd=658.56 ps=679.14
+* gm/ID 10.4, 20 uA/um, fT 43 GHz (tt table, L 0.15, V_DS 0.3), narrow to keep C at D1 down
+XM2    D1    VCAS1  X1    VSS  sky130_fd_pr__nfet_01v8 W=240 L=0.15 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 * estimated wire load
 CX1    X1    VSS    10f
 
 * feedback and load
-* 370 ohm, sets the gain through R_F/R_s
-XRF    D1    G1     VSS   sky130_fd_pr__res_high_po w=2.85 l=1.99
+* 395 ohm, sets the gain through R_F/R_s
+XRF    D1    G1     VSS   sky130_fd_pr__res_high_po w=2.85 l=2.21
 * 175 ohm signal load
 XRL1   VDD1  D1     VSS   sky130_fd_pr__res_high_po w=5.73 l=1.8
 * 33 ohm, sets I1 near 4.8 mA at tt

@@ -16,7 +16,7 @@ CG3    G3    VSS    5f
 * 3 mA at 15.8 uA/um: gm/ID 12.2, fT 33 GHz, gm/gds 39 (tt table)
 * L is 0.18 rather than 0.15 because DIBL at 0.15 (gm/gds 19) costs about 1 dB of gain.
 XM3    X3    G3     S3    VSS   sky130_fd_pr__nfet_01v8  W=190  L=0.18  nf=19  ad=29    as=29    pd=205.8  ps=205.8
-* 44 ohm, so R_L2/(R_S3 + 1/gm3) still gives 3 dB after the C_c divider
+* 44 ohm, so R_L2/(R_S3 + 1/gm3) gives 2.3 dB after the C_c divider
 XRS3   S3    VSS    VSS   sky130_fd_pr__res_high_po  w=30  l=2.8
 
 * cascode
@@ -26,7 +26,7 @@ XM4    D2    VCAS2  X3    VSS   sky130_fd_pr__nfet_01v8  W=80   L=0.15  nf=8   a
 CX3    X3    VSS    3f
 
 * load
-* 134 ohm with at most 0.3 pF keeps the D2 pole above 3.5 GHz
-XRL2   VDD   D2     VSS   sky130_fd_pr__res_high_po  w=8   l=2
+* 120 ohm with at most 0.3 pF keeps the D2 pole above 3.5 GHz
+XRL2   VDD   D2     VSS   sky130_fd_pr__res_high_po  w=8   l=1.7
 
 .ends chivra_stage2

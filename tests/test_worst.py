@@ -24,10 +24,17 @@ def test_sparam_band_worst_in_either_order(tmp_path, order):
     s11 = np.array([0.9, 0.2, 0.3, 0.1, 0.25, 0.8])
     # sweeps rise in frequency, so reverse the values and keep the grid
     write_sparam(tmp_path / "sparam.dat", frequency, s21[order], s11[order])
+    pole = 4e9
+    response = [(f, 1.0, 1.4 / (1 + 1j * f / pole), 0.9 / (1 + 1j * f / pole)) for f in np.logspace(7, 10.3, 60)]
+    (tmp_path / "interstage.dat").write_text("".join(
+        " ".join(f"{f:.6e} {complex(v).real:.9e} {complex(v).imag:.9e}" for v in values) + "\n"
+        for f, *values in response))
     figures = benches.sparam(tmp_path, LOG)
     inside = slice(1, 5)
     assert figures["s21_min_db"] == pytest.approx(20 * np.log10(np.min(s21[order][inside])))
     assert figures["s11_max_db"] == pytest.approx(20 * np.log10(np.max(s11[order][inside])))
+    assert figures["d2_pole_ghz"] == pytest.approx(4.0, rel=0.15)
+    assert figures["stage2_gain_1g_db"] == pytest.approx(20 * np.log10(1.4 / abs(1 + 0.25j)), abs=0.01)
 
 
 @pytest.mark.parametrize("first, late, at_op", [(0.5, 0.3, 0.2), (0.2, 0.3, 0.5), (0.3, 0.5, 0.2)])
@@ -38,3 +45,16 @@ def test_power_down_takes_the_greatest(tmp_path, first, late, at_op):
     figures = benches.pd(tmp_path, f"i_pd_op_ua = {at_op}\n")
     assert figures["i_pd_ua"] == pytest.approx(max(first, late, at_op), rel=1e-6)
     assert figures["i_pd_window_ua"] == pytest.approx(first, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1), (2, 3, 1)])
+def test_startup_takes_the_least_case(tmp_path, order):
+    time = np.arange(0, 14.001e-6, 50e-9)
+    references = [20e-6 * k for k in order]
+    stage1 = [2e-3 * (4 - k) for k in order]
+    columns = references + stage1
+    rows = [" ".join(f"{t:.6e} {value:.6e}" for value in columns) for t in time]
+    (tmp_path / "startup.dat").write_text("\n".join(rows) + "\n")
+    figures = benches.startup(tmp_path, "")
+    assert figures["iref_ua"] == pytest.approx(20.0)
+    assert figures["i1_ma"] == pytest.approx(2.0)

@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# chivra/figures.py : table of every bench figure at every corner
+# ----------------------------------------------------------------------------
+"""Usage: python3 -m chivra.figures [RUNDIR]
+
+Prints, as a Markdown table, the figures that each bench printed at each
+corner of a sign-off run (default build/signoff/chivra/spec). A bench or
+corner whose figures are missing is printed as missing and exits non-zero.
+"""
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+BENCHES = ["sparam", "noise", "loop", "p1db", "power", "pd", "wake", "startup", "burst"]
+LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read(folder):
+    path = folder / "post.log"
+    if not path.is_file():
+        return None
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures or None
+
+
+def main(argv):
+    root = Path(argv[0]) if argv else Path("build/signoff/chivra/spec")
+    missing = 0
+    print("| bench | figure | " + " | ".join(CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for bench in BENCHES:
+        tables = {corner: read(root / bench / corner) for corner in CORNERS}
+        names = []
+        for table in tables.values():
+            for name in table or {}:
+                if name not in names:
+                    names.append(name)
+        if not names:
+            print(f"| {bench} | missing | " + " | ".join("-" for _ in CORNERS) + " |")
+            missing += 1
+            continue
+        for name in names:
+            cells = []
+            for corner in CORNERS:
+                value = (tables[corner] or {}).get(name)
+                if value is None:
+                    missing += 1
+                    cells.append("missing")
+                else:
+                    cells.append(f"{float(value):.4g}")
+            print(f"| {bench} | {name} | " + " | ".join(cells) + " |")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
