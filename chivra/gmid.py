@@ -84,6 +84,8 @@ def lookup(rows, device, length, gm_id, drain_voltage=0.9):
     points = [row for row in points if row["vgs"] >= peak]
     points.sort(key=lambda row: row["gm_id"])
     ratios = np.array([row["gm_id"] for row in points])
+    if not ratios.min() <= gm_id <= ratios.max():
+        raise ValueError(f"gm/ID {gm_id} outside {ratios.min():.3g} to {ratios.max():.3g} for {device} L={length}")
     result = {}
     for key in ("vgs", "id_per_w_ua", "ft_ghz", "gm_gds", "cgg_per_w_ff", "vth"):
         result[key] = float(np.interp(gm_id, ratios, [row[key] for row in points]))

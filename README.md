@@ -15,14 +15,16 @@ The signal path runs left to right. EN reaches the RF stages only through the
 bias block, which releases the headers (ENB_RF low) after the bias has settled.
 
 ```
-             VDD -- hdr1 -- R_DC --+-- VDD1 (C_D)
-                                   R_L1
-  RFIN --||--+--[ RF ]-------------+ D1 --||-- G3 -- M3/R_S3 + M4 -- D2 -- M5 --+-- RFOUT
-        Cin  |                     |      C_c   |     stage 2     R_L2    |     |
-             +-- M1 -- M2 (VCAS1) -+           R_B2 (VB2)               hdr3   M6 (VTAIL)
-                 stage 1
-  EN ---> chivra_bias: EN buffer, constant-gm core and start-up, VCAS1 VCAS2 VB2 VTAIL,
-          delayed enable ENB_RF, pull-downs on every bias line in power-down
+         +----------------------+     +----------------------+     +----------------------+
+ RFIN -->| chivra_stage1        |-D1->| chivra_stage2        |-D2->| chivra_buffer        |--> RFOUT
+         | Cin, M1 + cascode M2 |     | C_c, R_B2, M3 + R_S3 |     | header hdr3,         |
+         | RF feedback, R_L1,   |     | cascode M4, R_L2     |     | follower M5, tail M6 |
+         | R_DC + C_D, hdr1     |     |                      |     |                      |
+         +----------------------+     +----------------------+     +----------------------+
+              ^ VCAS1   ^ ENB_RF           ^ VB2    ^ VCAS2             ^ VTAIL   ^ ENB_RF
+              |         |                  |        |                   |         |
+ EN ----> chivra_bias: EN buffer, constant-gm core and start-up, V_GS/R reference,
+          replica branches, delayed enable (RC and Schmitt), power-down pull-downs
 ```
 
 The following table lists the cells, one file each in `cells/`.
@@ -63,9 +65,76 @@ ff_hot and ff_cold.
 | S11 at every corner (stretch) | at most -10 dB | -13.53 dB | -9.57 dB (ss_hot) | schematic | missed |
 | Model, controller logic and flow rows | | | | | not built, pending |
 
-Every figure of every bench at all five corners is printed by
-`python3 -m chivra.figures` after a sign-off run, and the limits that stay
-unmet are listed with their reasons in `signoff/pending`.
+### 2.1 Every bench figure
+
+The following table is the output of `python3 -m chivra.figures` after the
+same run, pasted here unedited. Each bench prints it as `name = number` in the
+unit that its name ends with; `f_*_1g` are each group's terms of the noise
+factor F-1 at 1 GHz, and the startup figures a, b and c are its three cases.
+
+| bench | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| sparam | s21_min_db | 14.67 | 13.73 | 15.53 | 13.05 | 16.43 |
+| sparam | s11_max_db | -13.53 | -9.572 | -12.12 | -13.15 | -9.998 |
+| sparam | s21_1g_db | 15.12 | 14.42 | 16.05 | 13.46 | 16.65 |
+| sparam | s11_1g_db | -18.3 | -13.03 | -16.73 | -17.1 | -15 |
+| sparam | s22_max_db | -5.131 | -5.922 | -4.747 | -5.167 | -3.445 |
+| sparam | k_min | 426.6 | 570 | 475 | 387.7 | 290.6 |
+| sparam | delta_max | 0.7363 | 0.7501 | 0.7405 | 0.7286 | 0.7091 |
+| sparam | rin_1g_ohm | 53.36 | 68.32 | 59.04 | 50.18 | 35.94 |
+| sparam | rin_1g5_ohm | 53.46 | 64.26 | 59.34 | 48.25 | 37.18 |
+| sparam | i_total_ma | 13.27 | 11.26 | 11.13 | 16.06 | 16.02 |
+| sparam | m1_cgg_ff | 466.8 | 446.4 | 478.2 | 466.6 | 493.1 |
+| sparam | stage2_gain_1g_db | 2.276 | 2.083 | 2.684 | 1.722 | 2.42 |
+| sparam | d2_pole_ghz | 4.741 | 3.989 | 4.225 | 5.319 | 5.969 |
+| sparam | follower_gain_1g_db | -3.768 | -4.291 | -3.844 | -3.636 | -2.719 |
+| noise | nf_max_db | 4.425 | 5.631 | 3.744 | 5.281 | 3.321 |
+| noise | nf_1g_db | 4.165 | 5.341 | 3.498 | 4.972 | 2.768 |
+| noise | nf_min_db | 4.109 | 5.199 | 3.445 | 4.914 | 2.765 |
+| noise | f_m1_1g | 0.8346 | 1.347 | 0.6891 | 0.9976 | 0.4156 |
+| noise | f_rf_1g | 0.2496 | 0.2978 | 0.183 | 0.3325 | 0.1877 |
+| noise | f_rl1_1g | 0.05045 | 0.08629 | 0.04188 | 0.06369 | 0.01908 |
+| noise | f_stage1_other_1g | 0.0188 | 0.03137 | 0.01434 | 0.03349 | 0.01154 |
+| noise | f_stage2_1g | 0.3855 | 0.5525 | 0.2666 | 0.5941 | 0.2271 |
+| noise | f_buffer_1g | 0.06856 | 0.1046 | 0.04202 | 0.1175 | 0.02897 |
+| noise | f_bias_1g | 0.001527 | 0.001542 | 0.0008748 | 0.003208 | 0.001562 |
+| noise | f_other_1g | 0 | 0 | 0 | 0 | 0 |
+| loop | pm_deg | 65.5 | 65.12 | 63.25 | 70.75 | 64.44 |
+| loop | loop_unity_ghz | 1.578 | 1.292 | 1.483 | 1.584 | 2.204 |
+| loop | loop_gain_low_db | 22 | 21.28 | 22.39 | 20.71 | 23.86 |
+| loop | rf_ohm | 394.9 | 457 | 437.3 | 348.6 | 333.7 |
+| p1db | ip1db_dbm | -18.21 | -18.7 | -19.7 | -16.31 | -18.55 |
+| p1db | gain_small_db | 15.06 | 14.35 | 15.96 | 13.42 | 16.59 |
+| p1db | gain_last_db | 4.191 | 3.164 | 3.368 | 4.68 | 4.978 |
+| power | p_active_mw | 23.89 | 18.24 | 18.03 | 31.79 | 31.72 |
+| power | i_active_ma | 13.27 | 11.26 | 11.13 | 16.06 | 16.02 |
+| power | i_stage1_ma | 4.868 | 3.598 | 3.417 | 6.619 | 6.611 |
+| power | i_stage2_ma | 3.011 | 2.788 | 2.831 | 3.352 | 3.372 |
+| power | i_buffer_ma | 5.038 | 4.541 | 4.573 | 5.662 | 5.647 |
+| power | i_bias_ma | 0.3571 | 0.3302 | 0.3112 | 0.4238 | 0.3892 |
+| power | vgs1_v | 0.757 | 0.7263 | 0.8027 | 0.7325 | 0.7833 |
+| power | gm1_ms | 69.28 | 51.69 | 61.17 | 77.5 | 113.8 |
+| power | vds1_v | 0.2873 | 0.3293 | 0.316 | 0.2574 | 0.2614 |
+| power | vdsat1_v | 0.08259 | 0.09118 | 0.0624 | 0.1043 | 0.05927 |
+| pd | i_pd_ua | 0.002149 | 0.002019 | 0.0003383 | 0.004772 | 0.0004497 |
+| pd | i_pd_window_ua | 0.0006839 | 0.001138 | 0.0003383 | 0.004654 | 0.0004497 |
+| pd | i_pd_late_ua | 0.002149 | 0.002019 | 0.0002526 | 0.004656 | 0.0001553 |
+| pd | i_pd_op_ua | 0.0001008 | 0.0004959 | 4.758e-05 | 0.004772 | 0.0001059 |
+| wake | t_wake_ns | 173.5 | 195.5 | 218.5 | 160.5 | 103.5 |
+| wake | t_enb_rf_ns | 111.7 | 147 | 152.8 | 83.32 | 85.83 |
+| wake | wake_gain_db | 15.11 | 14.41 | 16.03 | 13.45 | 16.64 |
+| startup | iref_ua | 35.06 | 32.46 | 22.38 | 50.57 | 36.7 |
+| startup | i1_ma | 4.868 | 3.598 | 3.417 | 6.619 | 6.611 |
+| startup | iref_a_ua | 35.06 | 32.46 | 22.38 | 50.57 | 36.7 |
+| startup | i1_a_ma | 4.868 | 3.598 | 3.417 | 6.619 | 6.611 |
+| startup | iref_b_ua | 35.06 | 32.46 | 22.38 | 50.57 | 36.7 |
+| startup | i1_b_ma | 4.868 | 3.598 | 3.417 | 6.619 | 6.611 |
+| startup | iref_c_ua | 35.06 | 32.46 | 22.38 | 50.57 | 36.7 |
+| startup | i1_c_ma | 4.868 | 3.598 | 3.417 | 6.619 | 6.611 |
+| burst | gain_db | 15.11 | 14.42 | 16.04 | 13.46 | 16.64 |
+| burst | off_gain_db | -113.4 | -107.6 | -107.6 | -114.4 | -105.9 |
+
+The limits that stay unmet are listed with their reasons in `signoff/pending`.
 
 ## 3. Use
 
