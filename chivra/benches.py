@@ -175,10 +175,7 @@ def p1db(folder, log):
 def power(folder, log):
     time, (current,) = real_columns(measure.load(folder / "power.dat"), 1)
     supply = echoed(log, "vsupply")
-    window = (time >= 0.8e-6) & (time <= 1.2e-6)
-    if np.count_nonzero(window) < 10:
-        raise MeasureError("power window holds too few points")
-    average = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    average = -window_average(time, current, 0.8e-6, 1.2e-6)
     figures = {"p_active_mw": float(average * supply * 1e3), "i_active_ma": float(average * 1e3)}
     for name in ("i_stage1_ma", "i_stage2_ma", "i_buffer_ma", "i_bias_ma", "vgs1_v", "gm1_ms",
                  "vds1_v", "vdsat1_v"):
