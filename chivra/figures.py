@@ -11,7 +11,9 @@ import re
 import sys
 from pathlib import Path
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+from chivra import kit
+
+CORNERS = list(kit.corners())
 BENCHES = ["sparam", "noise", "loop", "p1db", "power", "pd", "wake", "startup", "burst"]
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
