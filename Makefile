@@ -7,7 +7,7 @@ BENCHES := sparam noise loop p1db power pd wake startup burst
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all kit tables pytest typical signoff test clean
+.PHONY: all kit tables gds netlists picture pytest typical review crossings signoff test clean
 
 all: tables
 
@@ -18,6 +18,19 @@ kit:
 tables: kit
 	$(PYTHON) -m chivra.gmid build/gmid $(CORNERS)
 
+# layout of the drawn cells, and their extracted netlists with merged fingers
+LEAVES := chivra_stage1 chivra_stage2 chivra_buffer chivra_bias
+gds:
+	$(PYTHON) layout/chivra_layout.py build/gds
+
+# core layout picture for the README, from the built GDS
+picture: gds
+	$${PYTHON_EXE:-python3} layout/picture.py build/gds/chivra.gds doc/images/core_layout.png 1000
+
+netlists: gds
+	@set -e; for cell in $(LEAVES); do signoff extract signoff/$$cell.toml $$cell; done
+	$(PYTHON) layout/merge_fingers.py build/extracted build/merged $(LEAVES)
+
 # measurement code
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +39,24 @@ pytest:
 typical:
 	signoff sim signoff/chivra.toml $(BENCHES) --corner tt
 
+# device margins for the design review, on the schematic at every corner
+review:
+	@for corner in $(CORNERS); do \
+	    signoff sim signoff/chivra.toml review --schematic --corner $$corner --out build/review/$$corner \
+	        | grep '^review'; done
+
+# the crossings of the specification's ranges, run once outside CI
+CROSSINGS        := ff_hot_lv ss_cold_hv ff_cold_lv ss_hot_rclow ss_cold_rclow ff_cold_rchigh
+CROSSING_BENCHES := sparam noise loop power pd startup p1db wake
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	    ( signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	        --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
+	        || echo "crossing $$corner: a row missed or a run failed, see build/crossings/$$corner.log" ) & \
+	done; wait
+	$(PYTHON) -m chivra.crossings build/crossings
+
 # every configuration, whole, then what stays open and every bench figure
 signoff:
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
@@ -33,7 +64,7 @@ signoff:
 	@echo "== signoff/pending"; cat signoff/pending
 	@echo "== bench figures"; $(PYTHON) -m chivra.figures
 
-test: tables pytest signoff
+test: tables netlists pytest signoff
 
 clean:
 	rm -rf build

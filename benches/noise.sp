@@ -23,7 +23,7 @@ rload out  0   50 noisy=0
 
 .control
 op
-noise v(out) vsrc dec 20 1e8 2e9 1
+noise v(out) vsrc dec 40 1e8 2e9 1
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
 set filetype=ascii

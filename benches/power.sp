@@ -2,16 +2,27 @@ Chivra active power, EN high
 * ----------------------------------------------------------------------------
 * power.sp : active supply current and power per block
 * ----------------------------------------------------------------------------
+* The blocks are wired as in the top, each from its own supply source, so
+* that every block's current is read without device probes.
 .include cells/chivra.spice
 
 * supplies and enable from a real edge
 vdd   vdd  0   {vdd}
+vdd1  vdd_s1   vdd  0
+vdd2  vdd_s2   vdd  0
+vdd3  vdd_buf  vdd  0
+vdd4  vdd_bias vdd  0
 ven   enin 0   dc 0 pulse(0 {vdd} 10n 1n 1n 10u 20u)
 ren   enin en  500
 
-* quiet 50 ohm input and the output load
+* the four blocks, wired as in the top
 rsrc  rfin 0   50
-xdut  rfin rfout en vdd 0 chivra
+xs1   rfin d1 vcas1 vp1 vdd_s1 0              chivra_stage1
+xs2   d1 d2 vb2 vcas2 vdd_s2 0                chivra_stage2
+xbuf  d2 rfout vtail enb_rf vdd_buf 0         chivra_buffer
+xbias en enb_rf vp1 vcas1 vcas2 vb2 vtail vdd_bias 0 chivra_bias
+
+* output load
 cblk  rfout out 1n
 cload out  0   200f
 rload out  0   50
@@ -21,22 +32,22 @@ rload out  0   50
 let vsupply_dc = @vdd[dc]
 alter ven dc = $&vsupply_dc
 op
-let i_stage1_ma = abs(@m.xdut.xs1.xhdr.msky130_fd_pr__pfet_01v8[id]) * 1000
-let i_stage2_ma = abs(@m.xdut.xs2.xm4.msky130_fd_pr__nfet_01v8[id]) * 1000
-let i_buffer_ma = abs(@m.xdut.xbuf.xhdr3.msky130_fd_pr__pfet_01v8[id]) * 1000
-let i_bias_ma = -i(vdd) * 1000 - i_stage1_ma - i_stage2_ma - i_buffer_ma
-let vgs1 = v(xdut.xs1.g1)
-let gm1_ms = @m.xdut.xs1.xm1.msky130_fd_pr__nfet_01v8[gm] * 1000
-let vds1 = v(xdut.xs1.x1)
-let vdsat1 = @m.xdut.xs1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let i_stage1_ma = -i(vdd1) * 1000
+let i_stage2_ma = -i(vdd2) * 1000
+let i_buffer_ma = -i(vdd3) * 1000
+let i_bias_ma = -i(vdd4) * 1000
+let vgs1 = v(xs1.g1)
+let vds1 = v(xs1.x1)
+let vsd_src1 = v(vdd) - v(xs1.vdd1)
+let vsg_src1 = v(vdd) - v(vp1)
 echo "i_stage1_ma = $&i_stage1_ma"
 echo "i_stage2_ma = $&i_stage2_ma"
 echo "i_buffer_ma = $&i_buffer_ma"
 echo "i_bias_ma = $&i_bias_ma"
 echo "vgs1_v = $&vgs1"
-echo "gm1_ms = $&gm1_ms"
 echo "vds1_v = $&vds1"
-echo "vdsat1_v = $&vdsat1"
+echo "vsd_src1_v = $&vsd_src1"
+echo "vsg_src1_v = $&vsg_src1"
 
 * active supply current from a transient, EN rising at 10 ns
 alter ven dc = 0

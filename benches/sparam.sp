@@ -22,8 +22,6 @@ vp2   out  0   dc 0 ac 1 portnum 2 z0 50
 op
 let i_total_ma = -i(vdd)*1000
 echo "i_total_ma = $&i_total_ma"
-let cgg_m1_ff = @m.xdut.xs1.xm1.msky130_fd_pr__nfet_01v8[cgg]*1e15
-echo "m1_cgg_ff = $&cgg_m1_ff"
 sp dec 40 1e7 2e10
 wrdata sparam.dat S_1_1 S_1_2 S_2_1 S_2_2
 

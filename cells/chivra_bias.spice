@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * chivra_bias.spice : constant-gm bias, delayed enable and power-down
 * ----------------------------------------------------------------------------
-.subckt chivra_bias EN ENB_RF VCAS1 VCAS2 VB2 VTAIL VDD VSS
+.subckt chivra_bias EN ENB_RF VP1 VCAS1 VCAS2 VB2 VTAIL VDD VSS
 
 * ----------------------------------------------------------------------------
 * enable buffer
@@ -12,9 +12,6 @@ XMENN   en_bar     EN           VSS          VSS  sky130_fd_pr__nfet_01v8     W=
 * long pfet, it is off in power-down and L 0.15 leaks 37 nA/um at ff_hot
 XMEIP   en_buf     en_bar       VDD          VDD  sky130_fd_pr__pfet_01v8     W=4      L=0.35  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMEIN   en_buf     en_bar       VSS          VSS  sky130_fd_pr__nfet_01v8     W=2      L=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-* estimated wire loads
-CWENB   en_bar     VSS          10f
-CWENI   en_buf     VSS          5f
 
 * ----------------------------------------------------------------------------
 * constant-gm core
@@ -30,9 +27,6 @@ XMN2    pgate      ngate        VSS          VSS  sky130_fd_pr__nfet_01v8     W=
 * power-down: pmos gate to VDD, nmos gate to VSS
 XMPGU   pgate      en_buf       VDD          VDD  sky130_fd_pr__pfet_01v8     W=1      L=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNBD   ngate      en_bar       VSS          VSS  sky130_fd_pr__nfet_01v8     W=1      L=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire loads
-CWPG    pgate      VSS          10f
-CWNB    ngate      VSS          5f
 
 * ----------------------------------------------------------------------------
 * start-up
@@ -70,13 +64,9 @@ XRV     vr_gate    VSS          VSS               sky130_fd_pr__res_high_po   w=
 * three-node loop rings at tt and oscillates at ff corners.
 XCM     vr_drain   vr_zero                        sky130_fd_pr__cap_mim_m3_1  w=15.8   l=15.8
 XRZ     vr_zero    vr_gate      VSS               sky130_fd_pr__res_high_po   w=0.35   l=8
-* estimated wire load: metal3 bottom plate, 250 um2 at 13 aF/um2
-CWCM    vr_zero    VSS          3.2f
 * power-down
 XMVDD   vr_drain   en_bar       VSS          VSS  sky130_fd_pr__nfet_01v8     W=1      L=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPVU   vr_mirror  en_buf       VDD          VDD  sky130_fd_pr__pfet_01v8     W=1      L=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire load
-CWPV    vr_mirror  VSS          20f
 
 * ----------------------------------------------------------------------------
 * bias branches
@@ -85,24 +75,26 @@ CWPV    vr_mirror  VSS          20f
 * which holds the stage 2 and tail currents within -7% and +11% of tt over the corners.
 * Copies run at the densities of XMP1 and XMPV (tt table, L 0.5).
 
-* VB2: 100 uA into a cascoded replica of M3 (1/30) so that its V_DS matches the stage
-XMB2C   VB2        pgate        VDD          VDD  sky130_fd_pr__pfet_01v8     W=2.26   L=0.5   nf=1  ad=0.6554 as=0.6554 pd=5.1 ps=5.1
-XMB2V   VB2        vr_mirror    VDD          VDD  sky130_fd_pr__pfet_01v8     W=40.55  L=0.5   nf=7  ad=6.72 as=6.72 pd=48.66 ps=48.66
-* replica of M4, W 80/30
-XM4R    VB2        VCAS2        m3_drain     VSS  sky130_fd_pr__nfet_01v8     W=2.67   L=0.15  nf=1  ad=0.7743 as=0.7743 pd=5.92 ps=5.92
-* replica of M3, W 190/30, 15.8 uA/um at L 0.18 (tt table)
-XM3R    m3_drain   VB2          m3_source    VSS  sky130_fd_pr__nfet_01v8     W=6.33   L=0.18  nf=1  ad=1.8357 as=1.8357 pd=13.24 ps=13.24
-* 30 x R_S3 with the same head-to-body ratio, 1.3 kohm
-XRS3R   m3_source  VSS          VSS               sky130_fd_pr__res_high_po   w=1      l=2.8
+* VB2: 50 uA into a cascoded replica of M3 (1/60) so that its V_DS matches the stage
+XMB2C   VB2        pgate        VDD          VDD  sky130_fd_pr__pfet_01v8     W=1.13   L=0.5   nf=1  ad=0.3277 as=0.3277 pd=2.84 ps=2.84
+XMB2V   VB2        vr_mirror    VDD          VDD  sky130_fd_pr__pfet_01v8     W=20.28  L=0.5   nf=4  ad=2.94 as=4.41 pd=21.44 ps=32.16
+* replica of M4, W 80/60
+XM4R    VB2        VCAS2        m3_drain     VSS  sky130_fd_pr__nfet_01v8     W=1.33   L=0.15  nf=1  ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+* replica of M3, W 240/60, 12.5 uA/um at L 0.18 (tt table)
+XM3R    m3_drain   VB2          m3_source    VSS  sky130_fd_pr__nfet_01v8     W=4      L=0.18  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 60 x R_S3 with the same head-to-body ratio, 1.8 kohm
+XRS3R   m3_source  VSS          VSS               sky130_fd_pr__res_high_po   w=0.667  l=2.43
 XMB2D   VB2        en_bar       VSS          VSS  sky130_fd_pr__nfet_01v8     W=1      L=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 pF decap, bottom plate on VSS
 XCB2    VB2        VSS                            sky130_fd_pr__cap_mim_m3_1  w=31.6   l=31.6
 
-* VTAIL: 100 uA into a replica of M6 (1/50)
-XMTC    vtail_rep  pgate        VDD          VDD  sky130_fd_pr__pfet_01v8     W=2.26   L=0.5   nf=1  ad=0.6554 as=0.6554 pd=5.1 ps=5.1
-XMTV    vtail_rep  vr_mirror    VDD          VDD  sky130_fd_pr__pfet_01v8     W=40.55  L=0.5   nf=7  ad=6.72 as=6.72 pd=48.66 ps=48.66
-* replica of M6, W 600/50, 8.3 uA/um, gm/ID 11 (tt table, L 0.5)
-XM6R    vtail_rep  vtail_rep    VSS          VSS  sky130_fd_pr__nfet_01v8     W=12     L=0.5   nf=1  ad=3.48 as=3.48 pd=24.58 ps=24.58
+* VTAIL: 50 uA into a replica of M6 and R_S6 (1/100), for a 5 mA tail
+XMTC    vtail_rep  pgate        VDD          VDD  sky130_fd_pr__pfet_01v8     W=1.13   L=0.5   nf=1  ad=0.3277 as=0.3277 pd=2.84 ps=2.84
+XMTV    vtail_rep  vr_mirror    VDD          VDD  sky130_fd_pr__pfet_01v8     W=20.28  L=0.5   nf=4  ad=2.94 as=4.41 pd=21.44 ps=32.16
+* replica of M6, W 600/100, 8.3 uA/um, gm/ID 11 (tt table, L 0.5)
+XM6R    vtail_rep  vtail_rep    s6_replica   VSS  sky130_fd_pr__nfet_01v8     W=6      L=0.5   nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 100 x R_S6, 2 kohm
+XRS6R   s6_replica VSS          VSS               sky130_fd_pr__res_high_po   w=0.35   l=0.89
 * 5 kohm into the decap and M6's gate, a 9 MHz pole on the replica's noise
 XRTF    vtail_rep  VTAIL        VSS               sky130_fd_pr__res_high_po   w=1      l=13.2
 * VTAIL is held low until ENB_RF falls, so that the tail cannot discharge the output
@@ -111,14 +103,43 @@ XMTD    VTAIL      ENB_RF       VSS          VSS  sky130_fd_pr__nfet_01v8     W=
 * 2 pF decap, bottom plate on VSS
 XCT     VTAIL      VSS                            sky130_fd_pr__cap_mim_m3_1  w=31.6   l=31.6
 
-* VCAS1: V_GS of an M2 replica on 6.8 kohm, so V_DS1 is near V_DSsat1 + 0.15 V
-XMC1C   vcas1_rep  pgate        VDD          VDD  sky130_fd_pr__pfet_01v8     W=0.97   L=0.5   nf=1  ad=0.2813 as=0.2813 pd=2.52 ps=2.52
-XMC1V   vcas1_rep  vr_mirror    VDD          VDD  sky130_fd_pr__pfet_01v8     W=17.51  L=0.5   nf=3  ad=3.385 as=3.385 pd=24.51 ps=24.51
-* replica of M2, W 240/100 at I1/100, 20 uA/um, gm/ID 10.4 (tt table, L 0.15)
-XM2R    vcas1_rep  vcas1_rep    m2_source    VSS  sky130_fd_pr__nfet_01v8     W=2.4    L=0.15  nf=1  ad=0.696 as=0.696 pd=5.38 ps=5.38
+* VP1: stage 1 current from a constant-gm loop on replicas of M1, so that gm1 R_L1
+* holds over corners. XMQB and its 160x copy src1 run at the same V_SD because
+* XRQL (160 x R_L1, 21.6 kohm) lifts XMQB's drain to the VDD1 of stage 1. XMQA and XMQ4 carry
+* twice XMQB's current, so that at release XMQ4 can sink src1's gate charge in
+* about 60 ns while XCQ holds its gate.
+XMQA    vp1_loop   vp1_loop     VDD          VDD  sky130_fd_pr__pfet_01v8     W=20     L=0.25  nf=2  ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMQB    vp1_left   vp1_loop     VDD          VDD  sky130_fd_pr__pfet_01v8     W=10     L=0.25  nf=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRQL    vp1_left   vp1_gate     VSS               sky130_fd_pr__res_high_po   w=0.9    l=58.6
+* replica of M1, W 800/160
+XMQ1    vp1_gate   vp1_gate     VSS          VSS  sky130_fd_pr__nfet_01v8     W=5      L=0.15  nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+* K = 16 with R_B: gm of XMQ1 times R_B is set by K. K = 4 let gm1 R_L1 fall 22%
+* at ss_cold, where the pair leaves weak inversion.
+XMQ4    vp1_loop   vp1_gate     vp1_source   VSS  sky130_fd_pr__nfet_01v8     W=160    L=0.15  nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+XRQB    vp1_source VSS          VSS               sky130_fd_pr__res_high_po   w=1      l=3.75
+* start-up trickle from the core, about 9 uA, so the loop settles inside the enable delay
+XMQS    vp1_gate   pgate        VDD          VDD  sky130_fd_pr__pfet_01v8     W=3      L=0.5   nf=1  ad=0.87 as=0.87 pd=6.58 ps=6.58
+* power-down
+XMQU    vp1_loop   en_buf       VDD          VDD  sky130_fd_pr__pfet_01v8     W=1      L=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQD    vp1_gate   en_bar       VSS          VSS  sky130_fd_pr__nfet_01v8     W=1      L=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 pF decap, bottom plate on VSS
+XCQ     vp1_gate   VSS                            sky130_fd_pr__cap_mim_m3_1  w=22.4   l=22.4
+
+* VP1 filter: 5 kohm into src1's gate (about 4 pF), an 8 MHz pole on the branch noise.
+* The pull-up holds src1 off until ENB_RF falls, and the pass switch keeps the pull-up
+* from loading the loop meanwhile.
+XRQF    vp1_loop   vp1_filter   VSS               sky130_fd_pr__res_high_po   w=1      l=14.1
+XMQP    vp1_filter ready        VP1          VSS  sky130_fd_pr__nfet_01v8     W=2      L=0.15  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQH    VP1        ready        VDD          VDD  sky130_fd_pr__pfet_01v8     W=4      L=0.15  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VCAS1: V_GS of an M2 replica on 13.6 kohm, so V_DS1 is near V_DSsat1 + 0.15 V
+XMC1C   vcas1_rep  pgate        VDD          VDD  sky130_fd_pr__pfet_01v8     W=0.485  L=0.5   nf=1  ad=0.1407 as=0.1407 pd=1.55 ps=1.55
+XMC1V   vcas1_rep  vr_mirror    VDD          VDD  sky130_fd_pr__pfet_01v8     W=8.76   L=0.5   nf=2  ad=1.27 as=2.54 pd=9.34 ps=18.68
+* replica of M2, W 240/200 at 24 uA, 20 uA/um, gm/ID 10.4 (tt table, L 0.15)
+XM2R    vcas1_rep  vcas1_rep    m2_source    VSS  sky130_fd_pr__nfet_01v8     W=1.2    L=0.15  nf=1  ad=0.348 as=0.348 pd=2.98 ps=2.98
 * 5 kohm into the decap, a 16 MHz pole on the branch noise
 XRCF    vcas1_rep  VCAS1        VSS               sky130_fd_pr__res_high_po   w=1      l=13.2
-XRX1    m2_source  VSS          VSS               sky130_fd_pr__res_high_po   w=1      l=19.7
+XRX1    m2_source  VSS          VSS               sky130_fd_pr__res_high_po   w=1      l=40.6
 XMC1D   VCAS1      en_bar       VSS          VSS  sky130_fd_pr__nfet_01v8     W=1      L=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 pF decap, bottom plate on VSS
 XCC1    VCAS1      VSS                            sky130_fd_pr__cap_mim_m3_1  w=31.6   l=31.6
@@ -157,8 +178,5 @@ XMR4    ready      en_bar       VSS          VSS  sky130_fd_pr__nfet_01v8     W=
 * header gate driver, 4.8 pF of header gates with edges near 2 ns
 XMOP    ENB_RF     ready        VDD          VDD  sky130_fd_pr__pfet_01v8     W=48     L=0.15  nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
 XMON    ENB_RF     ready        VSS          VSS  sky130_fd_pr__nfet_01v8     W=20     L=0.15  nf=8  ad=2.9 as=3.625 pd=22.32 ps=27.9
-* estimated wire loads
-CWDLY   delay      VSS          5f
-CWRDY   ready      VSS          5f
 
 .ends chivra_bias

@@ -14,6 +14,8 @@ XM5    DH     D2      RFOUT  VSS   sky130_fd_pr__nfet_01v8  W=300   L=0.15  nf=3
 
 * tail
 * 5 mA at 8.3 uA/um: gm/ID 10.5, gm/gds 103 (tt table), wide for V_DSsat near 0.15 V
-XM6    RFOUT  VTAIL   VSS    VSS   sky130_fd_pr__nfet_01v8  W=600   L=0.5   nf=60  ad=87    as=89.9   pd=617.4   ps=637.98
+XM6    RFOUT  VTAIL   S6     VSS   sky130_fd_pr__nfet_01v8  W=600   L=0.5   nf=60  ad=87    as=89.9   pd=617.4   ps=637.98
+* 20 ohm cuts the tail's noise current into RFOUT by 2.5 for 0.1 V of headroom
+XRS6   S6     VSS     VSS   sky130_fd_pr__res_high_po  w=30  l=0.58
 
 .ends chivra_buffer

@@ -23,6 +23,7 @@ BAND = (0.1e9, 1.5e9)
 NOISE_BAND = (0.2e9, 1.5e9)
 STABILITY_BAND = (10e6, 20e9)
 TONE = 1e9
+NOISE_POINTS = {"0g2": 0.2e9, "1g": 1e9, "1g5": 1.5e9}
 
 
 def echoed(log, name):
@@ -75,7 +76,6 @@ def sparam(folder, log):
         "rin_1g_ohm": measure.at_frequency(frequency, impedance.real, TONE),
         "rin_1g5_ohm": measure.at_frequency(frequency, impedance.real, 1.5e9),
         "i_total_ma": echoed(log, "i_total_ma"),
-        "m1_cgg_ff": echoed(log, "m1_cgg_ff"),
     } | interstage(folder)
 
 
@@ -96,16 +96,23 @@ def interstage(folder):
 def noise(folder, log):
     frequency, (input_noise, _) = real_columns(measure.load(folder / "noise.dat"), 2)
     figure = measure.noise_figure_db(input_noise)
+    band = measure.band(frequency, figure, *NOISE_BAND)
+    band_frequency = measure.band(frequency, frequency, *NOISE_BAND)
     figures = {
-        "nf_max_db": float(np.max(measure.band(frequency, figure, *NOISE_BAND))),
+        "nf_max_db": float(np.max(band)),
+        "nf_peak_ghz": float(band_frequency[np.argmax(band)] / 1e9),
         "nf_1g_db": measure.at_frequency(frequency, figure, TONE),
-        "nf_min_db": float(np.min(measure.band(frequency, figure, *NOISE_BAND))),
+        "nf_min_db": float(np.min(band)),
     }
     raw = spice.read_raw(folder / "noise_devices.raw")
-    index = int(np.argmin(np.abs(np.real(raw["frequency"]) - TONE)))
-    factor = 10 ** (figures["nf_1g_db"] / 10) - 1
-    for group, share in noise_budget.groups(noise_budget.shares(raw, index)).items():
-        figures[f"f_{group}_1g"] = share * factor
+    points = np.real(raw["frequency"])
+    for label, point in NOISE_POINTS.items():
+        index = int(np.argmin(np.abs(points - point)))
+        if abs(points[index] / point - 1) > 0.01:
+            raise MeasureError(f"no noise point near {point / 1e9:g} GHz")
+        factor = 10 ** (measure.at_frequency(frequency, figure, point) / 10) - 1
+        for group, share in noise_budget.groups(noise_budget.shares(raw, index)).items():
+            figures[f"f_{group}_{label}"] = share * factor
     return figures
 
 
@@ -177,8 +184,8 @@ def power(folder, log):
     supply = echoed(log, "vsupply")
     average = -window_average(time, current, 0.8e-6, 1.2e-6)
     figures = {"p_active_mw": float(average * supply * 1e3), "i_active_ma": float(average * 1e3)}
-    for name in ("i_stage1_ma", "i_stage2_ma", "i_buffer_ma", "i_bias_ma", "vgs1_v", "gm1_ms",
-                 "vds1_v", "vdsat1_v"):
+    for name in ("i_stage1_ma", "i_stage2_ma", "i_buffer_ma", "i_bias_ma", "vgs1_v", "vds1_v",
+                 "vsd_src1_v", "vsg_src1_v"):
         figures[name] = echoed(log, name)
     return figures
 
@@ -199,9 +206,9 @@ def pd(folder, log):
             "i_pd_late_ua": late, "i_pd_op_ua": at_op}
 
 
-def rising_edge(time, signal, level):
-    """Time of the first upward crossing of level, interpolated."""
-    crossings = np.nonzero((signal[:-1] <= level) & (signal[1:] > level))[0]
+def rising_edge(time, signal, level, after=-math.inf):
+    """Time of the first upward crossing of level after a given time, interpolated."""
+    crossings = np.nonzero((signal[:-1] <= level) & (signal[1:] > level) & (time[1:] > after))[0]
     if crossings.size == 0:
         raise MeasureError("no rising edge")
     index = crossings[0] + 1
@@ -209,13 +216,39 @@ def rising_edge(time, signal, level):
     return float(time[index - 1] + share * (time[index] - time[index - 1]))
 
 
-def wake(folder, log):
-    time, (output, enable, enable_rf, rfout) = real_columns(measure.load(folder / "wake.dat"), 4)
-    edge = rising_edge(time, enable, 0.5 * np.max(enable))
-    ends, amplitude = measure.envelope(time, output, TONE)
+def falling_edge(time, signal, level, after=-math.inf):
+    return rising_edge(time, -signal, -level, after)
+
+
+def wake_from(time, output, enable, enable_rf, after=-math.inf, window=1e-6):
+    """EN edge, settling time of the output tone and ENB_RF delay after a given time."""
+    edge = rising_edge(time, enable, 0.5 * np.max(enable), after)
+    inside = time <= edge + window
+    ends, amplitude = measure.envelope(time[inside], output[inside], TONE)
     settle, final = measure.settling_time(ends, amplitude, edge)
-    falling = rising_edge(time, -enable_rf, -0.5 * np.max(enable_rf))
-    return {"t_wake_ns": settle * 1e9, "t_enb_rf_ns": (falling - edge) * 1e9,
+    released = falling_edge(time, enable_rf, 0.5 * np.max(enable_rf), edge)
+    return edge, settle, final, released
+
+
+def wake(folder, log):
+    time, (output, enable, enable_rf, rfout, gate) = real_columns(measure.load(folder / "wake.dat"), 5)
+    edge, settle, final, released = wake_from(time, output, enable, enable_rf)
+    inside = time <= edge + 1e-6
+    settled = gate[inside][-1]
+    moving = np.nonzero(inside & (time > released) & (np.abs(gate - settled) > 0.05 * (np.max(gate) - settled)))[0]
+    if moving.size == 0 or moving[-1] + 1 >= np.count_nonzero(inside):
+        raise MeasureError("VP1 does not settle after the release")
+    time_gap, (output_gap, enable_gap, enable_rf_gap) = real_columns(measure.load(folder / "wake_gap.dat"), 3)
+    gap_low = falling_edge(time_gap, enable_gap, 0.5 * np.max(enable_gap))
+    edge_gap, settle_gap, _, released_gap = wake_from(time_gap, output_gap, enable_gap, enable_rf_gap,
+                                                      after=gap_low)
+    return {"t_wake_ns": max(settle, settle_gap) * 1e9,
+            "t_wake_pd_ns": settle * 1e9,
+            "t_wake_gap_ns": settle_gap * 1e9,
+            "t_enb_rf_ns": (released - edge) * 1e9,
+            "t_enb_rf_gap_ns": (released_gap - edge_gap) * 1e9,
+            "t_vp1_release_ns": (time[moving[-1] + 1] - released) * 1e9,
+            "v_rfout_release_v": float(np.interp(released, time, rfout)),
             "wake_gain_db": 20 * math.log10(2 * final / 6.324555e-3)}
 
 
@@ -239,8 +272,27 @@ def startup(folder, log):
     return figures
 
 
+def review(folder, log):
+    """Device margins at -20 dBm over the last 20 ns, and the operating point."""
+    time, (drain1, drain_m1, vdsat1, vdsat2, current3, current5) = real_columns(
+        measure.load(folder / "review.dat"), 6)
+    window = time >= time[-1] - 20e-9
+    if np.count_nonzero(window) < 100:
+        raise MeasureError("review window holds too few points")
+    trough = np.argmin(np.where(window, drain1, np.inf))
+    figures = {name: echoed(log, name) for name in
+               ("gm1_ms", "cgg1_ff", "i1_ma", "vp1_branch_ua", "src1_vsd_margin_v", "gm1_rl1")}
+    figures |= {
+        "m1_vds_margin_v": float(drain_m1[trough] - vdsat1[trough]),
+        "m2_vds_margin_v": float(drain1[trough] - drain_m1[trough] - vdsat2[trough]),
+        "m3_id_min_ma": float(np.min(current3[window]) * 1e3),
+        "m5_id_min_ma": float(np.min(current5[window]) * 1e3),
+    }
+    return figures
+
+
 BENCHES = {"sparam": sparam, "noise": noise, "loop": loop, "p1db": p1db, "power": power,
-           "pd": pd, "wake": wake, "startup": startup, "burst": burst}
+           "pd": pd, "wake": wake, "startup": startup, "burst": burst, "review": review}
 
 
 def main(argv):

@@ -14,15 +14,24 @@ from chivra import spice
 
 
 def shares(raw, index):
-    """Each device's share of the output noise power at one frequency point."""
+    """Each noise source's share of the output noise power at one frequency point.
+
+    Keys are device paths; a MOSFET's flicker noise is kept apart as PATH.1overf.
+    """
     total = abs(raw["onoise_spectrum"][index]) ** 2
     result = {}
     for name, values in raw.items():
         if name.startswith("onoise.m."):
             parts = name[len("onoise."):].split(".")
-            if not parts[-1].startswith("msky130"):
+            if parts[-1] == "1overf" and parts[-2].startswith("msky130"):
+                device = ".".join(parts[:-2]) + ".1overf"
+            elif parts[-1].startswith("msky130"):
+                device = ".".join(parts[:-1])
+                flicker = raw.get(name + ".1overf")
+                if flicker is not None:
+                    result[device] = result.get(device, 0.0) - abs(flicker[index]) ** 2 / total
+            else:
                 continue
-            device = ".".join(parts[:-1])
         elif name.startswith("onoise_r.") and not name.endswith("_thermal"):
             device = name[len("onoise_"):].rsplit(".", 1)[0]
         else:
@@ -31,19 +40,46 @@ def shares(raw, index):
     return dict(sorted(result.items(), key=lambda item: -item[1]))
 
 
-GROUPS = [("m1", "m.xdut.xs1.xm1"), ("rf", "r.xdut.xs1.xrf"), ("rl1", "r.xdut.xs1.xrl1"),
-          ("stage1_other", ".xdut.xs1."), ("stage2", ".xdut.xs2."), ("buffer", ".xdut.xbuf."),
-          ("bias", ".xdut.xbias.")]
+# Named devices exist only in the schematic; an extracted leaf renumbers them,
+# so their shares then fall into their block's group.
+DEVICE_GROUPS = [
+    ("m1_flicker", ["m.xdut.xs1.xm1.1overf"]),
+    ("m1", ["m.xdut.xs1.xm1"]),
+    ("rf", ["r.xdut.xs1.xrf"]),
+    ("rl1", ["r.xdut.xs1.xrl1"]),
+    ("src1", ["m.xdut.xs1.xsrc1", "m.xdut.xs1.xsrc1.1overf", "m.xdut.xbias.xmq*", "r.xdut.xbias.xrq*"]),
+]
+BLOCK_GROUPS = [("stage1", ".xdut.xs1."), ("stage2", ".xdut.xs2."), ("buffer", ".xdut.xbuf."),
+                ("bias", ".xdut.xbias.")]
+
+
+def device_group(device):
+    for name, patterns in DEVICE_GROUPS:
+        for pattern in patterns:
+            if device == pattern or pattern.endswith("*") and device.startswith(pattern[:-1]):
+                return name
+    return None
 
 
 def groups(table):
-    """Shares summed into the noise budget's groups; devices outside them go to 'other'."""
-    result = {name: 0.0 for name, _ in GROUPS}
+    """Shares summed into the noise budget's groups.
+
+    A named device group is listed only when one of its devices is present. What
+    is left of each block is its '_other' group, and anything outside the four
+    blocks is 'other'.
+    """
+    result = {}
+    for name, _ in BLOCK_GROUPS:
+        result[f"{name}_other"] = 0.0
     result["other"] = 0.0
     for device, share in table.items():
-        for name, pattern in GROUPS:
-            if device == pattern or (pattern.startswith(".") and pattern in device):
-                result[name] += share
+        named = device_group(device)
+        if named is not None:
+            result[named] = result.get(named, 0.0) + share
+            continue
+        for name, pattern in BLOCK_GROUPS:
+            if pattern in "." + device + ".":
+                result[f"{name}_other"] += share
                 break
         else:
             result["other"] += share

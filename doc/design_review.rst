@@ -10,14 +10,21 @@ Chivra design review
 ========
 
 The plan was reviewed before any design work by readers who had only the
-specification and the plan. Each finding below is a failing case that they
-worked by hand. The table gives its severity (A blocks a row, B risks a row,
-C minor), the fix taken into the plan, the test or run that covers it, and
-what that run gave. Unless a line says otherwise, the figures come from
-``signoff run signoff/chivra.toml`` of 2026-12-20 on the schematic, with
-junction areas and estimated wire loads, and are printed per corner by
-``python3 -m chivra.figures``. A finding whose run needs corners that are not
-closed yet, or the layout, says which step will run it.
+specification and the plan, and each change to the architecture was reviewed
+the same way by one reader before its design work: revision 1 (findings 19 to
+23) and revision 2 (findings 24 to 31). Each finding below is a failing case
+that the reader worked by hand. The table gives its severity (A blocks a row,
+B risks a row, C minor), the fix taken into the plan, the test or run that
+covers it, and what that run gave.
+
+Unless a line says otherwise, the figures come from the run of 2026-12-20 of
+``signoff run signoff/chivra.toml`` on the extracted leaves (every leaf drawn,
+extracted for capacitance and simulated with its fingers merged), printed per
+corner by ``python3 -m chivra.figures``. Device margins come from the review
+bench on the schematic (``make review``, section 3), because device probes
+need the schematic's device names. Figures of the first cut, for findings
+that the revision did not touch, come from the first cut's schematic run and
+say so.
 
 2. Findings
 ===========
@@ -40,65 +47,67 @@ The following table lists the findings.
      - A
      - Load split into R_L1 and R_DC with VDD1 decoupled by C_D (57 pF MOS under Cin).
      - power bench: per-block supply current and stage 1 operating point.
-     - tt: 4.87, 3.01, 5.04 and 0.36 mA in stage 1, stage 2, follower and bias; 23.9 mW. Stage 1:
-       V_GS1 0.757 V, gm1 69.3 mS (gm1 R_s 3.5), V_DS1 0.287 V against V_DSsat1 0.083 V.
+     - First cut: 23.9 mW at tt. R_DC was replaced by src1 in revision 1 (findings 19 and 20). Now
+       tt: 5.17, 3.18, 5.02 and 0.36 mA in stage 1, stage 2, follower and bias; 24.72 mW. Stage 1:
+       V_GS1 0.743 V, V_DS1 0.321 V; gm1 76.2 mS on the schematic.
    * - 2
      - The noise budget used R_s/R_F for the feedback resistor; the exact term is three times larger and
        NF at ss_hot reaches 4.4 to 5.3 dB.
      - A
      - Exact nodal terms in the budget; NF target 3.5 dB at tt and 4.5 dB at every corner.
      - noise bench: each group's term of F-1 at 1 GHz (f_m1_1g, f_rf_1g, f_stage2_1g and others).
-     - tt: M1 0.83, R_F 0.25, R_L1 0.05, stage 2 0.39, follower 0.07. ss_hot: M1 1.35, stage 2 0.55.
-       The kit's M1 noise is 1.5 to 2 times 4kTgm, so the row misses at ss_hot (5.63 dB) and
-       ff_hot (5.28 dB) and is pending after four recorded attempts.
+     - First cut: 5.63 dB at ss_hot, pending after four attempts. After revision 1 and five more
+       attempts: 4.40, 5.31, 4.02, 5.03 and 3.47 dB at tt, ss_hot, ss_cold, ff_hot and ff_cold on
+       the extracted leaves; the row stays pending (finding 21).
    * - 3
      - Constant-gm currents fall to 0.55 to 0.7 of typical at ss_cold, starving stage 2 and the tail where
        compression is worst.
      - A
      - Stage 2 and the tail fed from branches that mix the core current with a V_GS/R current.
      - power bench at every corner (i_stage2_ma, i_buffer_ma); p1db at ss_cold.
-     - Stage 2 2.79 to 3.37 mA and follower 4.54 to 5.66 mA against 3.01 and 5.04 mA at tt (within
-       -10% and +12%). Input P1dB at ss_cold -19.70 dBm. The least drain currents of M3 and M5 under
-       compression are not printed yet.
+     - Stage 2 2.95 to 3.64 mA and follower 4.53 to 5.66 mA against 3.18 and 5.02 mA at tt (within
+       -7% and +14%). Input P1dB at ss_cold -19.82 dBm. At -20 dBm M3 keeps at least 0.65 mA and M5
+       at least 1.14 mA (review bench, ss_cold).
    * - 4
      - Stage 2 at 1.5 mA cuts off near -22 dBm, and a larger R_L2 drops S21 at 1.5 GHz to 10 dB at ss_hot.
      - A
      - I2 3 mA, C at D2 at most 0.3 pF, tail 5 mA.
      - sparam bench: D1 to D2 response (d2_pole_ghz, stage2_gain_1g_db); p1db at tt and ff_cold.
-     - D2 pole 4.74 GHz at tt and 3.99 GHz at ss_hot. Stage 2 gain 2.3 dB at tt, below the plan's 3 to
-       4 dB after gain was moved into stage 1 for noise (pending). P1dB -18.21 dBm at tt and
-       -18.55 dBm at ff_cold.
+     - D2 pole 5.6 GHz at tt and 4.7 GHz at ss_hot. Stage 2 gain 2.36 dB at tt and 1.58 dB at ff_hot,
+       below the plan's 3 to 4 dB (pending). P1dB -18.67 dBm at tt and -18.34 dBm at ff_cold.
    * - 5
      - D1's room is about M1's threshold; at ff_hot a -20 dBm swing leaves M1 or M2 in triode.
      - A
      - Headroom rule on D1's trough at ff_hot; M2 at a small V_DSsat; M1's length held at 0.15 um.
      - Stage 1 block testbench at every corner (not a sign-off bench): V_DS - V_DSsat of M1 and M2 at D1's
        lowest point under -20 dBm.
-     - At least 133 mV for M1 and M2 at every corner on the first stage 1 (M1 560 um). Not rerun
-       after M1 grew to 640 um and M2 shrank to 240 um; the p1db bench does not print it yet.
+     - Review bench on the schematic: M1 at least 115 mV (ff_hot) and M2 at least 47 mV (ss_hot) above
+       V_DSsat at D1's lowest point. M2 misses the plan's 50 mV by 3 mV at ss_hot; the P1dB row is
+       met there (-19.60 dBm).
    * - 6
      - At ss_hot R_in reaches 69 ohm and a wide M1 with the Cin bottom plate gives 1.2 to 1.6 pF, so
        S11 is -7.3 to -9 dB.
      - B
      - One bound of 1.2 pF on the shunt at G1 and RFIN together.
-     - sparam bench: rin_1g_ohm and m1_cgg_ff at every corner.
-     - M1 cgg 467 fF at tt (493 fF at ff_cold); with the 520 fF bottom plate and 20 fF of wire the shunt
-       is 1.01 pF at tt. R_in 53.4 ohm at tt, 68.3 ohm at ss_hot, 35.9 ohm at ff_cold (below the
-       plan's 38 ohm, pending); S11 -9.57 dB at worst.
+     - sparam bench (rin_1g_ohm) at every corner; review bench (M1's cgg); extraction of stage 1.
+     - M1 cgg 574 fF at tt (596 fF at ff_cold). Extracted RFIN 0.58 pF and G1 0.10 pF to other nets,
+       so the shunt is about 1.26 pF, over the bound (finding 24). R_in at 1 GHz 42.4 to 60.7 ohm.
+       S11 -8.17 dB at ss_cold, within the row and outside the plan's -9.5 dB (pending).
    * - 7
      - The top cell held the wiring between blocks but was never listed, so a swap of two bias lines
        in the top would pass.
      - B
      - The drawn top is listed with its layout; each drawn cell has its own analog configuration.
-     - Layout fault swapping two bias lines in the top, caught by LVS.
-     - Not run yet: the layout is drawn in the next step.
+     - Layout fault swapping VB2 and VCAS2 in the top (``signoff/chivra_core.toml``), caught by LVS.
+     - Caught: the faults check of ``signoff run signoff/chivra_core.toml`` reports unmatched nets
+       vcas2 and vb2 in the patched top.
    * - 8
      - In the power-down window the nodes behind each header are still near their active levels, so
        the bench measures each header's own off current.
      - B
      - Power-down budget per header at its real drain voltage; headers sized for off current.
      - pd bench with windows 5 to 6 us and 10 to 11 us after EN falls and the power-down operating point.
-     - 4.8 nA at ff_hot, the greatest of 4.65 nA (first window), 4.66 nA (second) and 4.77 nA
+     - 20.2 nA at ff_hot, the greatest of 20.2 nA (first window), 19.7 nA (second) and 18.9 nA
        (operating point).
    * - 9
      - From all nodes at 0 V the core starts trivially, so a dead start-up circuit passes; stage 1's
@@ -107,37 +116,40 @@ The following table lists the findings.
      - Three start-up cases, one from the zero-current state held by initial conditions; stage 1 current
        printed and held by a row.
      - startup bench: EN edge, zero-current state, 10 us supply ramp.
-     - Every case reaches 35.1 uA and 4.87 mA at tt, and at least 22.4 uA and 3.42 mA at ss_cold. A
-       copy with the start-up injector's drain opened, run once at tt, read 1e-13 uA in the
-       zero-current case. The planted fault entry is not built yet.
+     - Every case reaches 35.4 uA and 5.17 mA at tt, and at least 23.3 uA and 3.19 mA at ss_cold.
+       The planted fault ``startup_injector_open`` (schematic and layout) is caught by the startup
+       row in the faults check.
    * - 10
      - A 31 ns EN low does not discharge the delayed enable, so the headers open 3 ns after EN rises.
      - C
      - EN low resets the delay within 20 ns.
      - Wake bench with a 31 ns EN gap after a burst, at ss_cold and ff_hot.
-     - Not run in the wake bench yet. The first bias cell's own testbench showed the delay node empty in
-       2.7 to 4.0 ns and the full delay after the gap (153 ns at ss_cold, 83 ns at ff_hot).
+     - Wake bench, second copy at every corner: ENB_RF falls 168.2 ns after the second EN edge at
+       ss_cold and 92.6 ns at ff_hot, as after a long power-down, and the wake after the gap is at
+       most 343.5 ns (ss_hot).
    * - 11
      - Charge is not held through a wake: the tail discharges the 1 nF block while hdr3 is off, and a
        large R_B2 C_c makes the interstage recovery 340 ns.
      - C
      - VTAIL released with the headers; R_B2 C_c 15 to 25 ns; wake budget as a sequence.
      - wake bench at every corner.
-     - Wake 173.5 ns at tt and 218.5 ns at ss_cold; ENB_RF falls 112 ns after EN at tt and 153 ns at
-       ss_cold. R_B2 C_c is 13.9 to 24.3 ns, below 15 ns at ff_cold and ff_hot (stage 2 block
-       testbench). V(RFOUT) at the ENB_RF edge is not printed yet.
+     - Wake 260.5 ns at tt and 348.5 ns at ss_hot; ENB_RF falls 124 ns after EN at tt and 166 ns at
+       ss_cold. V(RFOUT) at the ENB_RF edge is -0.03 to 0.47 V. R_B2 C_c is 17 to 27 ns with C_c 3 pF
+       and R_B2 7 kohm.
    * - 12
      - 1 GHz transients over 1 us, a stepped P1dB and fault reruns can exceed 30 minutes of CI.
      - B
      - CPU budget per bench; P1dB settles once, then 11 levels of 20 ns.
      - Wall time of the whole sign-off run.
-     - 2 minutes 17 seconds on 8 cores, 17 CPU minutes, schematic. Extracted netlists are not run yet.
+     - 8 minutes 16 seconds on 8 cores, 48 CPU minutes, for ``signoff/chivra.toml`` on the extracted
+       leaves with the start-up fault. Magic's netlists, with one device per finger, made p1db and
+       wake seven times slower, so the fingers are merged before simulation.
    * - 13
      - Rollett K of the whole chain cannot reveal a poor stage 1 loop.
      - B
      - Locked row on the stage 1 loop phase margin.
      - loop bench: Middlebrook double injection across RF with the input open.
-     - 65.5 deg at tt, 63.3 deg at ss_cold, 64.4 deg at ff_cold.
+     - 69.2 deg at tt, 66.7 deg at ss_hot, 71.0 deg at ff_cold.
    * - 14
      - A 6 dB pad read at 27 C gives 6.13 dB, outside 0.1 dB.
      - C
@@ -151,7 +163,7 @@ The following table lists the findings.
      - C
      - Rule dropped; tail within 15% of 5 mA and the follower's own 1 dB point checked.
      - power bench (tail current); follower block testbench.
-     - Tail 4.54 to 5.66 mA. Follower 1 dB point 0.36 to 0.42 V peak at D2 (block testbench).
+     - Tail 4.53 to 5.66 mA. M5's least current at -20 dBm is 1.14 mA (review bench, ss_cold).
    * - 16
      - Logic rows are locked though the requirements name only analog blocks.
      - C
@@ -165,7 +177,7 @@ The following table lists the findings.
      - i_pd_ua is the greatest of both windows and the power-down operating point; headers sized at
        1.98 V; a project row holds the power-down current at every corner against 1 uA.
      - pd bench at every corner; project row ``i_pd_corners``.
-     - At most 4.8 nA (ff_hot). The operating point and the windows agree within 3%.
+     - At most 20.2 nA (ff_hot). The operating point and the windows agree within 7%.
    * - 18
      - The controller's period, window and lead can change inside a period, raising rx_valid with the
        LNA asleep; run low may gate only the outputs.
@@ -173,3 +185,312 @@ The following table lists the findings.
      - Settings sampled at the start of a period; run low drops both outputs and clears the counter.
      - Controller testbench changing window and toggling run inside a period.
      - Not built yet (pending); the rule is written in the controller description.
+   * - 19
+     - Active power at tt: the other blocks draw 8.41 mA and the VP1 branch I1/50, so the row fails
+       above an I1 of 5.37 mA; the follower cannot give current back.
+     - A
+     - I1 about 5.1 mA with the branch at 1:100; power re-summed.
+     - power bench at tt, each cell's current.
+     - 24.72 mW at tt: stage 1 5.17, stage 2 3.18, follower 5.02, bias 0.36 mA. The VP1 branch is 112
+       uA of the bias (review bench), because its loop runs one leg at twice the other (finding 30).
+   * - 20
+     - With gm1 near 81 mS, R_L1 of 115 to 132 ohm leaves src1 54 to 143 mV at ss_cold against the 0.14
+       V it needs.
+     - B
+     - src1's saturation bound checked at both ss corners; R_L1 at most 115 ohm; R_F about 400 ohm.
+     - power bench (src1's V_SD) at every corner; review bench (V_SD - V_SDsat); crossings at 1.62 V.
+     - R_L1 went to 135 ohm for S11 (finding 24), so src1 sits 7 mV inside triode at ss_hot and 0.23 V
+       above V_SDsat at ss_cold (review bench). On the extracted leaves V_SD is 0.17 V at ss_hot. Plan
+       bound missed, pending.
+   * - 21
+     - The noise budget does not close: 4.94 to 5.05 dB at ss_hot and 1.5 GHz, 5.24 dB at ff_hot and
+       0.2 GHz.
+     - A
+     - Budget at both points; stage 2's own noise, flicker and C_D to close the rest; pending with its
+       analysis after three recorded attempts.
+     - noise bench: each group's term at 0.2, 1 and 1.5 GHz (M1, its flicker, R_F, R_L1, src1 with its
+       branch, the rest of each block).
+     - Five recorded attempts on revision 1 (design note on the noise figure). Best schematic figure
+       5.03 dB at ss_hot; extracted 5.31 dB at ss_hot and 5.03 dB at ff_hot, both at 1.5 GHz. Pending.
+   * - 22
+     - src1's noise through the branch mirror, filtered only by C_D, gives a term of 0.33 at ff_hot and
+       0.2 GHz.
+     - A
+     - VP1 low-passed at src1's gate (20 MHz or below) with the pull-up on the gate side; the release
+       in the wake budget.
+     - noise bench: src1 and its branch as a group at 0.2 GHz; wake bench (VP1 release).
+     - 5 kohm into src1's 4 pF gate, an 8 MHz pole. On the schematic the group's term at 0.2 GHz is
+       0.006 to 0.018. VP1 settles 75 to 173 ns after ENB_RF falls (extracted); the wake is at most
+       348.5 ns.
+   * - 23
+     - Holding I1 raises stage 1's gain at ss_cold, and M3 then carries more signal than bias, so input
+       P1dB is -20.24 dBm.
+     - A
+     - The branch holds gm1 R_L1 (M1 replica in a constant-gm loop with res_high_po), so I1 falls at
+       ss_cold.
+     - p1db at ss_cold; review bench (M3's least current).
+     - I1 3.19 mA at ss_cold, S21 14.41 dB there. P1dB -19.82 dBm at ss_cold; M3 keeps at least 0.65 mA
+       at -20 dBm.
+   * - 24
+     - Revision 2: the C_D move was credited with 0.19 pF, but the exposed plate meets the substrate;
+       with the extracted shunt of about 1.4 pF S11 at ss_cold is near -7.1 dB.
+     - A
+     - C_D beside the array; R_F 380 ohm; R_L1 135 ohm with XRQL at 160 R_L1.
+     - extraction of stage 1; sparam on the extracted leaves at every corner.
+     - RFIN 0.58 pF and G1 0.10 pF to other nets after the move (0.77 and 0.11 pF before). S11 -8.17 dB
+       at ss_cold and -8.62 dB at ss_hot: the row is met by 0.17 dB, the plan's -9.5 dB is missed
+       (pending).
+   * - 25
+     - NF fails and both revision-2 changes raise it: R_F 380 ohm lowers A1, and the extracted input
+       shunt raises M1's term.
+     - A
+     - None within the power row; pending with its best figure.
+     - noise on the extracted leaves at every corner.
+     - 5.31 dB at ss_hot and 5.03 dB at ff_hot (extracted), against 5.03 and 4.83 dB on the schematic
+       before the change. Pending.
+   * - 26
+     - S21 at slow transistors with low resistors falls to about 10.4 dB, because stage 1's gain rests
+       on R_F alone.
+     - A
+     - None taken: a stage whose gain rises as res_high_po falls is an architecture change. The
+       crossing is run and listed.
+     - crossings at ss with resistors and capacitors low, 85 C and -40 C, 1.62 V.
+     - See section 4.
+   * - 27
+     - src1 leaves saturation at ff, 85 C, 1.62 V, where the loop asks for the most current, so I1
+       settles low and S21 falls.
+     - B
+     - None taken; the crossing is run and listed.
+     - crossing ff, 85 C, 1.62 V.
+     - See section 4.
+   * - 28
+     - Input P1dB has 0.1 dB of margin at ss_cold, with M3's signal current above its bias at -20 dBm.
+     - B
+     - None taken: noise, P1dB and power pull against each other with no margin left.
+     - p1db on the extracted leaves; review bench (M3's least current).
+     - -19.82 dBm at ss_cold (0.18 dB margin); M3 keeps 0.65 mA at -20 dBm, so it does not cut off. Not
+       run under mismatch.
+   * - 29
+     - Plan bounds are exceeded without a new budget, and power has 0.07 mW of margin.
+     - B
+     - The exceeded plan bounds are listed in the pending list; R_L1 at 135 ohm lowered I1 to 5.17 mA.
+     - power bench at tt.
+     - 24.72 mW at tt (0.28 mW of margin).
+   * - 30
+     - The VP1 release is limited by XMQ4's current draining src1's gate: 64 ns at tt and 113 ns at
+       ss_cold, against 40 ns in the wake budget.
+     - C
+     - None taken; the wake row is judged on the whole wake.
+     - wake bench: VP1 release time and wake at every corner, extracted.
+     - VP1 settles 75 to 173 ns after ENB_RF (slowest at ss_hot); the wake is at most 348.5 ns (ss_hot)
+       against 500 ns.
+   * - 31
+     - The VP1 loop's off devices and its own zero-current state are not named, so its power-down
+       current and start-up are unshown.
+     - C
+     - XMQU pulls vp1_loop to VDD and XMQD pulls vp1_gate to VSS in power-down; the start-up case from
+       the zero-current state also holds the VP1 loop at zero.
+     - pd bench at ff_hot; startup bench, case b.
+     - Power-down current 20.2 nA at ff_hot. Stage 1 reaches 3.19 mA at ss_cold from the held state.
+
+3. Device margins
+=================
+
+The following table gives the review bench's figures on the schematic at the
+five corners (``make review``, run of 2026-12-20). The margins are taken at
+D1's lowest point over the last 20 ns of a -20 dBm, 1 GHz tone, and the least
+currents over the same window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - gm1 (mS)
+     - 76.2
+     - 64.8
+     - 60.2
+     - 91.4
+     - 98.6
+   * - gm1 R_L1
+     - 10.55
+     - 10.39
+     - 9.25
+     - 11.14
+     - 11.52
+   * - M1 cgg (fF)
+     - 574
+     - 557
+     - 585
+     - 577
+     - 596
+   * - I1 (mA)
+     - 5.17
+     - 4.51
+     - 3.19
+     - 7.63
+     - 5.18
+   * - VP1 branch (uA)
+     - 112
+     - 102
+     - 71
+     - 166
+     - 111
+   * - src1 V_SD - V_SDsat (V)
+     - 0.179
+     - -0.007
+     - 0.228
+     - 0.119
+     - 0.491
+   * - M1 V_DS - V_DSsat at D1's trough (V)
+     - 0.179
+     - 0.187
+     - 0.244
+     - 0.115
+     - 0.204
+   * - M2 V_DS - V_DSsat at D1's trough (V)
+     - 0.133
+     - 0.047
+     - 0.157
+     - 0.144
+     - 0.212
+   * - M3 least drain current (mA)
+     - 0.75
+     - 0.71
+     - 0.65
+     - 1.13
+     - 0.86
+   * - M5 least drain current (mA)
+     - 1.58
+     - 1.16
+     - 1.14
+     - 2.55
+     - 1.84
+
+4. Crossings
+============
+
+The benches sparam, noise, loop, power, pd, startup, p1db and wake were run
+once outside CI at six corners where the specification's ranges cross, on the
+extracted leaves (``make crossings``, run of 2026-12-20, 7 minutes 52 seconds
+on 8 cores). The corners are defined in ``benches/crossings.toml``. The table
+below is the output of ``python3 -m chivra.crossings`` after that run, with
+the stretch rows and the rows bound to one corner left out. At ss_cold_hv and
+ff_cold_rchigh the pd figures were refused as printed in the wrong unit
+(0.47 nA and 0.91 nA); ``as_printed`` was then set for ``i_pd_ua`` and a rerun
+of pd alone met ``i_pd_corners`` at both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_hot_lv
+     - ss_cold_hv
+     - ff_cold_lv
+     - ss_hot_rclow
+     - ss_cold_rclow
+     - ff_cold_rchigh
+   * - s21
+     - at least 12 dB
+     - 11.02 (missed)
+     - 16.2 (met)
+     - 13.1 (met)
+     - 12.52 (met)
+     - 13.31 (met)
+     - 15.84 (met)
+   * - nf
+     - at most 5 dB
+     - 5.662 (missed)
+     - 3.481 (met)
+     - 3.963 (met)
+     - 5.26 (missed)
+     - 3.86 (met)
+     - 3.338 (met)
+   * - s11
+     - at most -8 dB
+     - -9.205 (met)
+     - -10.3 (met)
+     - -9.917 (met)
+     - -11.55 (met)
+     - -11.45 (met)
+     - -9.361 (met)
+   * - ip1db
+     - at least -20 dBm
+     - -16.7 (met)
+     - -20.04 (missed)
+     - -18.27 (met)
+     - -17.83 (met)
+     - -18.04 (met)
+     - -21.07 (missed)
+   * - wake
+     - at most 500 ns
+     - 225.5 (met)
+     - 301.5 (met)
+     - 213.5 (met)
+     - 243.5 (met)
+     - 221.5 (met)
+     - 293.5 (met)
+   * - stability_k
+     - at least 1
+     - 534.9 (met)
+     - 410.6 (met)
+     - 399 (met)
+     - 666 (met)
+     - 552.1 (met)
+     - 305.6 (met)
+   * - stability_delta
+     - at most 1
+     - 0.802 (met)
+     - 0.8015 (met)
+     - 0.7716 (met)
+     - 0.8009 (met)
+     - 0.7881 (met)
+     - 0.7981 (met)
+   * - stability_pm
+     - at least 45 deg
+     - 75.74 (met)
+     - 65.56 (met)
+     - 74.95 (met)
+     - 68.39 (met)
+     - 69.76 (met)
+     - 70.32 (met)
+   * - startup
+     - at least 10 uA
+     - 47.06 (met)
+     - 25.4 (met)
+     - 33.63 (met)
+     - 49.93 (met)
+     - 35.59 (met)
+     - 24.19 (met)
+   * - startup_stage1
+     - at least 2 mA
+     - 5.908 (met)
+     - 4.099 (met)
+     - 3.807 (met)
+     - 5.857 (met)
+     - 4.388 (met)
+     - 3.814 (met)
+   * - i_pd_corners
+     - at most 1 uA
+     - 0.016 (met)
+     - not run
+     - 0.002014 (met)
+     - 0.006535 (met)
+     - 0.002519 (met)
+     - not run
+
+Five cases miss a row and are listed in the pending list, since their mend
+needs a stage whose gain does not rest on res_high_po alone:
+
+- ff_hot_lv (ff, 85 C, 1.62 V): S21 11.02 dB and NF 5.66 dB. The VP1 loop asks
+  for 7.6 mA there, and src1 runs out of headroom at 1.62 V, so I1 and gm1 fall
+  while R_F is at its low corner.
+- ss_hot_rclow: NF 5.26 dB, as at ss_hot.
+- ff_cold_rchigh and ss_cold_hv: input P1dB -21.07 dBm and -20.04 dBm, because
+  high resistors and fast or cold devices raise the gain to 15.8 and 16.2 dB.
+

@@ -86,3 +86,19 @@ def test_tone_amplitude_and_compression_point():
     assert measure.compression_point(powers, gains_late, 15.0) == pytest.approx(-7.0)
     with pytest.raises(measure.MeasureError):
         measure.compression_point(powers[:3], gains_late[:3], 15.0)
+
+
+def test_second_wake_after_a_gap():
+    # EN rises at 100 ns, falls at 600 ns and rises again at 631 ns; the tone
+    # vanishes during the gap and returns 150 ns after the second edge.
+    time = np.arange(0, 1.7e-6, 10e-12)
+    enable = np.where((time > 100e-9) & (time < 600e-9) | (time > 631e-9), 1.8, 0.0)
+    enable_rf = np.where((time > 200e-9) & (time < 600e-9) | (time > 731e-9), 0.0, 1.8)
+    first = np.clip(time - 150e-9, 0, None)
+    second = np.clip(time - 781e-9, 0, None)
+    shape = np.where(time < 600e-9, 1 - np.exp(-first / 20e-9), 1 - np.exp(-second / 20e-9))
+    output = 0.02 * shape * np.sin(2 * math.pi * TONE * time)
+    edge, settle, _, released = benches.wake_from(time, output, enable, enable_rf, after=610e-9)
+    assert edge == pytest.approx(631e-9, abs=0.1e-9)
+    assert released - edge == pytest.approx(100e-9, abs=0.1e-9)
+    assert settle == pytest.approx(expected(150e-9, 20e-9), abs=1.5e-9)
