@@ -45,7 +45,8 @@ The following table lists the findings.
      - Stage 1's load in one piece carries VDD - V_GS1, so 14 to 15 dB of gain draws 6 to 9 mA and the
        active power reaches 25 to 31 mW.
      - A
-     - Load split into R_L1 and R_DC with VDD1 decoupled by C_D (57 pF MOS under Cin).
+     - Load split into R_L1 and R_DC with VDD1 decoupled by C_D (57 pF MOS, first under Cin, now
+       beside it, finding 24).
      - power bench: per-block supply current and stage 1 operating point.
      - First cut: 23.9 mW at tt. R_DC was replaced by src1 in revision 1 (findings 19 and 20). Now
        tt: 5.17, 3.18, 5.02 and 0.36 mA in stage 1, stage 2, follower and bias; 24.72 mW. Stage 1:

@@ -39,11 +39,11 @@ drawn areas (`CELL.area_um2` from the LVS of `signoff run signoff/chivra_core.to
 
 | Cell | Ports | Contents | Area (um2) |
 |---|---|---|---|
-| chivra_stage1 | RFIN D1 VCAS1 VP1 VDD VSS | 80 pF MIM input coupling (55 units), M1, cascode M2, RF, R_L1, src1, 57 pF MOS decap C_D | AREA_STAGE1 |
-| chivra_stage2 | D1 D2 VB2 VCAS2 VDD VSS | 3 pF MIM coupling C_c, R_B2, M3 with R_S3, cascode M4, R_L2 | AREA_STAGE2 |
-| chivra_buffer | D2 RFOUT VTAIL ENB_RF VDD VSS | follower M5, drain header hdr3, tail M6 with R_S6 | AREA_BUFFER |
-| chivra_bias | EN ENB_RF VP1 VCAS1 VCAS2 VB2 VTAIL VDD VSS | EN buffer, constant-gm core with start-up, V_GS/R reference, VP1 loop with its filter and release switch, replica branches, RC and Schmitt delayed enable, pull-downs | AREA_BIAS |
-| chivra | RFIN RFOUT EN VDD VSS | the four cells and their wiring | AREA_CORE |
+| chivra_stage1 | RFIN D1 VCAS1 VP1 VDD VSS | 80 pF MIM input coupling (55 units), M1, cascode M2, RF, R_L1, src1, 57 pF MOS decap C_D | 57,876 |
+| chivra_stage2 | D1 D2 VB2 VCAS2 VDD VSS | 3 pF MIM coupling C_c, R_B2, M3 with R_S3, cascode M4, R_L2 | 3,052 |
+| chivra_buffer | D2 RFOUT VTAIL ENB_RF VDD VSS | follower M5, drain header hdr3, tail M6 with R_S6 | 3,498 |
+| chivra_bias | EN ENB_RF VP1 VCAS1 VCAS2 VB2 VTAIL VDD VSS | EN buffer, constant-gm core with start-up, V_GS/R reference, VP1 loop with its filter and release switch, replica branches, RC and Schmitt delayed enable, pull-downs | 8,595 |
+| chivra | RFIN RFOUT EN VDD VSS | the four cells and their wiring | 79,155 |
 
 The core layout below is drawn by `layout/chivra_layout.py` and pictured by
 `layout/picture.py` from the built GDS.
@@ -53,7 +53,8 @@ The core layout below is drawn by `layout/chivra_layout.py` and pictured by
 ## 2. Results
 
 The following table gives the main figures of the whole sign-off run of
-2026-12-20, `signoff run signoff/chivra.toml` on 8 cores. Every leaf is drawn
+2026-12-20, `signoff run signoff/chivra.toml` on 8 cores, as `.ci/run` made it
+on a fresh clone. Every leaf is drawn
 and simulated from its extracted netlist (capacitance only, fingers merged),
 with the top's wiring from `cells/chivra.spice`. Worst corner means the worst
 of tt, ss_hot, ss_cold, ff_hot and ff_cold. The last row is the top's own row
@@ -78,9 +79,9 @@ from `signoff run signoff/chivra_core.toml`, on the whole extracted core.
 | Noise figure at tt (stretch) | at most 3.5 dB | 4.40 dB | | extracted leaves | missed |
 | S11 at every corner (stretch) | at most -10 dB | -10.26 dB | -8.17 dB (ss_cold) | extracted leaves | missed |
 | Model, controller logic and flow rows | | | | | not built, pending |
-| S21 at 1 GHz, whole extracted core (project row) | at least 12 dB | CORE_TT dB | CORE_WORST | extracted core | met |
+| S21 at 1 GHz, whole extracted core (project row) | at least 12 dB | 14.66 dB | 13.11 dB (ff_hot) | extracted core | met |
 
-The core measures CORE_SIZE (chivra.area_um2 = AREA_CORE um2, against the
+The core measures 521 by 152 um (chivra.area_um2 = 79,155 um2, against the
 plan's 0.08 mm2). The limits that stay unmet are listed with their reasons in
 `signoff/pending`, and the design review (`doc/design_review.rst`) gives
 the device margins and the crossings of the specification's ranges.
@@ -192,8 +193,9 @@ which builds the gm/ID and fT tables, the GDS and the extracted netlists,
 runs pytest on the measurement code, then `signoff run` whole on each
 configuration in `signoff/`, and prints the pending list and every bench
 figure. CI runs `.ci/run`, which installs the pinned packages and calls
-`make test`. The whole of `make test` took WALL_TIME of wall time on 8 cores
-(run of 2026-12-20).
+`make test`. The whole of `.ci/run` on a fresh clone with an empty HOME took
+10 minutes 46 seconds of wall time on 8 cores (run of 2026-12-20, 48 CPU
+minutes), of which `signoff run signoff/chivra.toml` took 8 minutes.
 
 Two runs stay outside CI and are recorded in the design review: `make review`
 (device margins on the schematic at every corner) and `make crossings` (the
