@@ -36,7 +36,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the whole circuit at typical
-typical:
+typical: netlists
 	signoff sim signoff/chivra.toml $(BENCHES) --corner tt
 
 # device margins for the design review, on the schematic at every corner

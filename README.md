@@ -177,11 +177,8 @@ make and the `signoff` command. `signoff` is the project's sign-off tool and
 its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is on the pending list.
 
-From a fresh clone, the layout and the extracted netlists are built by
-
-    make netlists
-
-after which the whole circuit runs at typical with every bench by
+From a fresh clone, the whole circuit runs at typical with every bench, on
+the extracted leaves that `make netlists` builds first, by
 
     make typical
 
