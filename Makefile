@@ -3,11 +3,11 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
-BENCHES := sparam noise loop p1db power pd wake startup burst
+BENCHES := sparam noise loop p1db power pd wake startup burst model
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all kit tables gds netlists picture pytest typical review crossings signoff test clean
+.PHONY: all kit tables gds netlists rtl picture pytest typical review crossings datasheet signoff test clean
 
 all: tables
 
@@ -31,12 +31,17 @@ netlists: gds
 	@set -e; for cell in $(LEAVES); do signoff extract signoff/$$cell.toml $$cell; done
 	$(PYTHON) layout/merge_fingers.py build/extracted build/merged $(LEAVES)
 
+# controller as the burst bench runs it under d_cosim
+rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/chivra_duty_burst.vvp rtl/chivra_duty.sv benches/chivra_duty_burst.sv
+
 # measurement code
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the whole circuit at typical
-typical: netlists
+typical: netlists rtl
 	signoff sim signoff/chivra.toml $(BENCHES) --corner tt
 
 # device margins for the design review, on the schematic at every corner
@@ -57,6 +62,13 @@ crossings:
 	done; wait
 	$(PYTHON) -m chivra.crossings build/crossings
 
+# datasheet tables and curves from the last sign-off runs; RUN_LABEL names them
+RUN_LABEL ?= $(shell date -u +%Y-%m-%d)
+datasheet:
+	$(PYTHON) -m chivra.datasheet build/signoff/chivra/spec build/signoff/chivra_core/spec \
+	    "$(RUN_LABEL)" doc/datasheet
+	$(PYTHON) -m chivra.plots build/signoff/chivra/spec doc/images
+
 # every configuration, whole, then what stays open and every bench figure
 signoff:
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
@@ -64,7 +76,7 @@ signoff:
 	@echo "== signoff/pending"; cat signoff/pending
 	@echo "== bench figures"; $(PYTHON) -m chivra.figures
 
-test: tables netlists pytest signoff
+test: tables netlists rtl pytest signoff
 
 clean:
 	rm -rf build

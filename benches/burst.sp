@@ -1,30 +1,51 @@
-Chivra listen burst: EN pulse with a -40 dBm 1 GHz tone
+Chivra listen burst: EN from the duty-cycle controller, -40 dBm 1 GHz tone
 * ----------------------------------------------------------------------------
-* burst.sp : whole circuit through one listen burst
+* burst.sp : whole circuit through one burst scheduled by chivra_duty
 * ----------------------------------------------------------------------------
-* EN rises at 50 ns and falls at 900 ns. The tone gain is taken over 700 to
-* 900 ns, once awake, and the output must fall away after EN drops.
+* chivra_duty runs in Icarus through d_cosim on a 32 MHz clock, with period
+* 40, window 16 and lead 12 (benches/chivra_duty_burst.sv). run rises at 40 ns,
+* so lna_en is high from 62.5 to 937.5 ns and rx_valid from 437.5 to 937.5 ns.
+* The tone gain is taken over the rx_valid window, and the output must fall
+* away after EN drops.
 .include cells/chivra.spice
 
-* supplies and enable burst
-vdd   vdd  0   {vdd}
-ven   enin 0   dc 0 pulse(0 {vdd} 50n 1n 1n 849n 10u)
-ren   enin en  500
+* supplies
+vdd   vdd   0   {vdd}
+
+* clock, reset and run with 1 ns edges. Every edge is kept on the 10 ps step
+* grid, because a clock edge half a step off it stopped the transient with
+* "timestep too small" once XSPICE had cut trtol to 1.
+vclk  clk   0   pulse(0 {vdd} 0 1n 1n 14.62n 31.25n)
+vrst  rstn  0   pwl(0 0 20n 0 21n {vdd})
+vrun  run   0   pwl(0 0 40n 0 41n {vdd})
+
+* controller
+abridge [clk rstn run] [clk_d rstn_d run_d] to_logic
+* one threshold, so that no edge passes through an unknown state (Icarus would
+* count 0-x-1 as two rising edges)
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+aduty   [clk_d rstn_d run_d] [lna_en_d rx_valid_d] duty
+.model duty d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/chivra_duty_burst.vvp"] delay=10p
+aout    [lna_en_d rx_valid_d] [lna_en rx_valid] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
+
+* EN through 500 ohm
+ren   lna_en en  500
 
 * -40 dBm available from 50 ohm
-vsrc  src  0   sin(0 6.324555e-3 1e9)
-rsrc  src  rfin 50
+vsrc  src   0   sin(0 6.324555e-3 1e9)
+rsrc  src   rfin 50
 
 xdut  rfin rfout en vdd 0 chivra
 
 * load: 1 nF block into 50 ohm with 200 fF
 cblk  rfout out 1n
-cload out  0   200f
-rload out  0   50
+cload out   0   200f
+rload out   0   50
 
 .control
-save v(out) v(en) v(src)
-tran 10p 1.1u 0 10p
-wrdata burst.dat v(out) v(en) v(src)
+save v(out) v(en) v(src) v(rx_valid)
+tran 10p 1.15u 0 10p
+wrdata burst.dat v(out) v(en) v(src) v(rx_valid)
 .endc
 .end

@@ -253,11 +253,21 @@ def wake(folder, log):
 
 
 def burst(folder, log):
-    time, (output, enable, source) = real_columns(measure.load(folder / "burst.dat"), 3)
-    emf = measure.tone_amplitude(time, source, TONE, 700e-9, 900e-9)
-    awake = measure.tone_amplitude(time, output, TONE, 700e-9, 900e-9)
-    asleep = measure.tone_amplitude(time, output, TONE, 1000e-9, 1100e-9)
+    """Tone gain over the rx_valid window that the controller raised, and after EN falls."""
+    time, (output, enable, source, valid) = real_columns(measure.load(folder / "burst.dat"), 4)
+    rise = rising_edge(time, valid, 0.5 * np.max(valid))
+    fall = falling_edge(time, valid, 0.5 * np.max(valid), rise)
+    enable_rise = rising_edge(time, enable, 0.5 * np.max(enable))
+    enable_fall = falling_edge(time, enable, 0.5 * np.max(enable), enable_rise)
+    if time[-1] < enable_fall + 200e-9:
+        raise MeasureError("the run ends less than 200 ns after EN falls")
+    emf = measure.tone_amplitude(time, source, TONE, rise, fall)
+    awake = measure.tone_amplitude(time, output, TONE, rise, fall)
+    first = measure.tone_amplitude(time, output, TONE, rise, rise + 20e-9)
+    asleep = measure.tone_amplitude(time, output, TONE, time[-1] - 100e-9, time[-1])
     return {"gain_db": 20 * math.log10(2 * awake / emf),
+            "valid_step_db": 20 * math.log10(first / awake),
+            "lead_ns": (rise - enable_rise) * 1e9,
             "off_gain_db": 20 * math.log10(2 * max(asleep, 1e-12) / emf)}
 
 

@@ -14,20 +14,23 @@ from pathlib import Path
 from chivra import kit
 
 CORNERS = list(kit.corners())
-BENCHES = ["sparam", "noise", "loop", "p1db", "power", "pd", "wake", "startup", "burst"]
+BENCHES = ["sparam", "noise", "loop", "p1db", "power", "pd", "wake", "startup", "burst", "model"]
+ONE_RUN = ["logic", "flow"]
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def read(folder):
-    path = folder / "post.log"
-    if not path.is_file():
-        return None
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return figures or None
+    """Figures of a deck's post script, or of a command bench."""
+    for log in ("post.log", "command.log"):
+        path = folder / log
+        if path.is_file():
+            figures = {}
+            for line in path.read_text().splitlines():
+                match = LINE.match(line.strip())
+                if match:
+                    figures[match.group(1)] = match.group(2)
+            return figures or None
+    return None
 
 
 def main(argv):
@@ -55,6 +58,17 @@ def main(argv):
                     cells.append("missing")
                 else:
                     cells.append(f"{float(value):.4g}")
+            print(f"| {bench} | {name} | " + " | ".join(cells) + " |")
+
+    # benches that no corner bears on run once, in the tt folder
+    for bench in ONE_RUN:
+        table = read(root / bench / CORNERS[0])
+        if not table:
+            print(f"| {bench} | missing | " + " | ".join("-" for _ in CORNERS) + " |")
+            missing += 1
+            continue
+        for name, value in table.items():
+            cells = [f"{float(value):.4g}"] + ["-"] * (len(CORNERS) - 1)
             print(f"| {bench} | {name} | " + " | ".join(cells) + " |")
     return 1 if missing else 0
 

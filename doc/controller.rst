@@ -1,46 +1,132 @@
 .. ----------------------------------------------------------------------------
-.. controller.rst : duty-cycle controller, behaviour to be built
+.. controller.rst : duty-cycle controller datasheet
 .. ----------------------------------------------------------------------------
 
-=====================================
-Chivra duty-cycle controller (to do)
-=====================================
+===============================
+Chivra duty-cycle controller
+===============================
 
 1. Function
 ===========
 
-The duty-cycle controller ``chivra_duty`` schedules the listen bursts. It is
-not built yet and stands on the pending list. This page fixes the behaviour
-that its RTL, its reference model and its testbench must follow.
+The duty-cycle controller ``chivra_duty`` schedules the listen bursts of the
+LNA. Each period starts by raising ``lna_en``, waits ``lead`` cycles for the
+LNA to wake, holds ``rx_valid`` high for ``window`` cycles, and then drops
+both outputs until the next period. Both outputs are driven straight from
+flip-flops, so ``lna_en`` carries no glitch. The block is synthesisable
+SystemVerilog with an asynchronous reset.
 
 The following table lists its ports.
 
-=========== ========= =====================================================
-Port        Width     Meaning
-=========== ========= =====================================================
-clk         1         clock, 32 MHz in use, signed off at 50 MHz
-rst_n       1         asynchronous reset, active low
-run         1         bursts are scheduled while high
-period      16        burst period in clock cycles
-window      16        listen window in clock cycles
-lead        8         cycles from ``lna_en`` rising to ``rx_valid`` rising
-lna_en      1         the LNA's EN
-rx_valid    1         high while the LNA is settled and listening
-=========== ========= =====================================================
+=========== ========= =========== ==========================================
+Port        Width     Direction   Meaning
+=========== ========= =========== ==========================================
+clk         1         in          clock, 32 MHz in use, signed off at 50 MHz
+rst_n       1         in          asynchronous reset, active low
+run         1         in          bursts are scheduled while high
+period      16        in          burst period in clock cycles
+window      16        in          listen window in clock cycles
+lead        8         in          cycles from ``lna_en`` to ``rx_valid``
+lna_en      1         out         the LNA's EN
+rx_valid    1         out         high while the LNA is settled and listening
+=========== ========= =========== ==========================================
 
-2. Settings and run
+2. Timing
+=========
+
+A period starts at the rising edge of ``clk`` that samples ``period``,
+``window`` and ``lead``. Cycle 0 is the clock cycle after that edge. The
+settings are raised to their minimum as they are sampled, giving the
+effective values below, where ``LEAD_MIN`` is a parameter of 12 cycles.
+
+============ ==========================================
+Value        Effective
+============ ==========================================
+L            max(``lead``, ``LEAD_MIN``)
+W            ``window``
+P            max(``period``, L + W + 1)
+============ ==========================================
+
+The following table gives the outputs against the cycle of the period.
+
+======================================= ============ ============
+Cycles of the period                    ``lna_en``   ``rx_valid``
+======================================= ============ ============
+0 to L - 1 (lead)                       high         low
+L to L + W - 1 (window)                 high         high
+L + W to P - 1 (rest, at least 1)       low          low
+======================================= ============ ============
+
+``lna_en`` is therefore high for L + W cycles and ``rx_valid`` for the last
+W of them. ``rx_valid`` rises exactly L cycles after ``lna_en``, and both
+fall on the same edge. Cycle P is cycle 0 of the next period.
+
+``LEAD_MIN`` is 12 because the worst measured wake-up is 348.5 ns (extracted
+layout, corner ss_hot), and 12 cycles at 32 MHz last 375 ns. It counts
+cycles, so it covers the wake-up at the 32 MHz clock only. A 50 MHz clock
+would need 18 cycles.
+
+3. Settings and run
 ===================
 
-``period``, ``window`` and ``lead`` are sampled once, at the start of each
-period, and held until the next one. A write during a period therefore never
-moves the current burst, and ``rx_valid`` can never rise with the LNA asleep.
+Settings are sampled only at the start of a period and held until the next
+start. A write during a period, whether in the lead, the window or the rest,
+never moves the current burst and takes effect from the next period.
 
-``run`` low drops ``lna_en`` and ``rx_valid`` at once and clears the period
-counter. When ``run`` rises again a new period starts, so every ``lna_en``
-rise is followed by a full ``lead`` before ``rx_valid``.
+The first rising edge that samples ``run`` high after reset, or after ``run``
+was low, starts a period. The first rising edge that samples ``run`` low
+clears the period counter and drives ``lna_en`` and ``rx_valid`` low, so
+both are low one edge after ``run`` falls, in the lead as in the window.
+When ``run`` rises again a new period starts with freshly sampled settings,
+so every rise of ``lna_en`` is followed by a full lead before ``rx_valid``.
 
-A ``lead`` shorter than the measured wake-up is raised to the minimum, and a
-``period`` shorter than ``lead + window + 1`` is raised too.
+A ``window`` of 0 gives a period with no burst. Both outputs stay low for
+P = max(``period``, L + 1) cycles, after which the next period samples the
+settings again.
 
-The testbench must change ``window`` and toggle ``run`` inside a period, and
-check that ``rx_valid`` rises only ``lead`` cycles after ``lna_en``.
+4. Reset
+========
+
+``rst_n`` low clears every flip-flop at once, without a clock, so both
+outputs are low and known from the fall of ``rst_n``. After release the first
+rising edge that samples ``run`` high starts a period. The block has no reset
+synchroniser of its own. ``rst_n`` should therefore be released with ``run``
+low or away from the rising edge of ``clk``.
+
+5. Verification
+===============
+
+The bench ``logic`` (``python3 -m chivra.logic``) lints the RTL with
+Verilator (``-Wall``, any warning fails), then runs two Icarus testbenches.
+It prints no figure when a tool fails, times out or leaves other than one
+readable summary line.
+
+The testbench compares both outputs at every cycle against a behavioural
+model that keeps the absolute cycle numbers of each burst's edges. It also
+checks, on the outputs alone, that ``rx_valid`` rises exactly L cycles after
+``lna_en`` and is never high while ``lna_en`` is low. With a fixed seed it
+covers random settings, settings written inside the lead and inside the
+window, ``run`` dropped inside the lead and inside the window (and on the
+first and last cycle of each phase), ``lead`` below ``LEAD_MIN``, ``period``
+below L + W + 1, ``window`` of 0, periods from the shortest to the longest
+(65791 cycles), and a reset inside a burst. It stops itself after 5,000,000
+cycles.
+
+The reset test holds the settings at fixed values and samples both outputs
+every nanosecond from the fall of ``rst_n``, with the clock still stopped,
+through the release and 2000 cycles of bursts, a second reset inside a
+burst, and a release on a clock edge with ``run`` low. Any value other than
+0 or 1 (X or Z) counts as unknown.
+
+The following table gives the figures of the bench and their limits.
+
+================== ============== ============
+Figure             Limit          Result
+================== ============== ============
+failures           0              0
+checks             at least 100   1158998
+unknown_outputs    0              0
+================== ============== ============
+
+The planted fault ``rx_valid_early`` raises ``rx_valid`` one cycle before the
+lead ends. The testbench reports 2104 failures with it applied.

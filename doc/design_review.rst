@@ -169,8 +169,9 @@ The following table lists the findings.
      - Logic rows are locked though the requirements name only analog blocks.
      - C
      - Kept: the duty-cycle controller is the IP's listen schedule.
-     - logic and flow benches.
-     - Not built yet (pending).
+     - logic and flow benches; burst bench with EN from the controller under d_cosim at every corner.
+     - No failed check in 1,158,998, no unknown output after reset; flow routed with no violation,
+       worst slack 0.191 ns (slow) and 0.283 ns (fast); burst tone gain at least 13.02 dB (ff_hot).
    * - 17
      - Power-down current read a few microseconds after a burst sees headers with only 0.6 to 1 V across
        them, while a long off time discharges the nodes and puts the whole supply across them.
@@ -184,8 +185,9 @@ The following table lists the findings.
        LNA asleep; run low may gate only the outputs.
      - B
      - Settings sampled at the start of a period; run low drops both outputs and clears the counter.
-     - Controller testbench changing window and toggling run inside a period.
-     - Not built yet (pending); the rule is written in the controller description.
+     - Controller testbench changing every setting and dropping run inside the lead and the window;
+       planted fault ``rx_valid_early``.
+     - No failed check; the planted fault (rx_valid one cycle early) gives 2,104 failed checks.
    * - 19
      - Active power at tt: the other blocks draw 8.41 mA and the VP1 branch I1/50, so the row fails
        above an I1 of 5.37 mA; the follower cannot give current back.

@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------------
+# chivra/datasheet.py : datasheet tables from sign-off runs
+# ----------------------------------------------------------------------------
+"""Usage: python3 -m chivra.datasheet RUN CORE LABEL OUT
+
+RUN is the spec folder of a sign-off run of signoff/chivra.toml, CORE that of
+signoff/chivra_core.toml, LABEL the words that name the run in the tables
+(for example "2026-12-21, signoff run"), and OUT the folder that receives
+characteristics.rst, budget.rst and controller.rst. Exits non-zero when a
+figure is missing, so that no table is written with a gap.
+"""
+import csv
+import math
+import re
+import statistics
+import sys
+from pathlib import Path
+
+from chivra import model
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+
+# the core's own configuration runs typical and its least and most gain
+CORE_CORNERS = ["tt", "ff_hot", "ss_cold"]
+LINE = re.compile(r"^(\w+) = (\S+)$")
+
+# parameter, conditions, bench, figure, unit, limit, source
+CHARACTERISTICS = [
+    ("Gain S21, least in band", "0.1 to 1.5 GHz", "sparam", "s21_min_db", "dB", ">= 12", "extracted"),
+    ("Gain S21", "1 GHz", "sparam", "s21_1g_db", "dB", "", "extracted"),
+    ("Gain S21, whole core", "1 GHz, tt ff_hot ss_cold", "core", "s21_1g_db", "dB", ">= 12",
+     "extracted core"),
+    ("Input match S11, greatest in band", "0.1 to 1.5 GHz", "sparam", "s11_max_db", "dB", "<= -8",
+     "extracted"),
+    ("Input resistance", "1 GHz", "sparam", "rin_1g_ohm", "ohm", "", "extracted"),
+    ("Output match S22, greatest in band", "0.1 to 1.5 GHz", "sparam", "s22_max_db", "dB", "",
+     "extracted"),
+    ("Noise figure, greatest in band", "0.2 to 1.5 GHz", "noise", "nf_max_db", "dB", "<= 5", "extracted"),
+    ("Noise figure", "1 GHz", "noise", "nf_1g_db", "dB", "", "extracted"),
+    ("Input 1 dB compression", "1 GHz", "p1db", "ip1db_dbm", "dBm", ">= -20", "extracted"),
+    ("Input third-order intercept", "1 GHz", "model", "iip3_model_dbm", "dBm", "", "model"),
+    ("Active power", "EN high", "power", "p_active_mw", "mW", "<= 25 at tt", "extracted"),
+    ("Supply current", "EN high", "power", "i_active_ma", "mA", "", "extracted"),
+    ("Power-down current", "EN low, 5 us on", "pd", "i_pd_ua", "uA", "<= 2 at ff_hot", "extracted"),
+    ("Wake-up to within 1 dB", "-40 dBm at 1 GHz", "wake", "t_wake_ns", "ns", "<= 500", "extracted"),
+    ("Wake-up to within 1 dB", "block constants", "model", "t_wake_model_ns", "ns", "", "model"),
+    ("Tone gain in the rx_valid window", "EN from chivra_duty", "burst", "gain_db", "dB", ">= 12",
+     "extracted"),
+    ("Average power, 1% duty cycle", "100 us period, 100 bursts", "model", "p_burst_1pct_uw", "uW", "",
+     "model"),
+    ("Supply energy of one burst", "1 us awake", "model", "e_wake_nj", "nJ", "", "model"),
+    ("Rollett K, least", "10 MHz to 20 GHz", "sparam", "k_min", "", ">= 1", "extracted"),
+    ("Rollett abs(Delta), greatest", "10 MHz to 20 GHz", "sparam", "delta_max", "", "<= 1", "extracted"),
+    ("Stage 1 loop phase margin", "input open", "loop", "pm_deg", "deg", ">= 45", "extracted"),
+    ("Reference current after start-up", "least of three cases", "startup", "iref_ua", "uA", ">= 10",
+     "extracted"),
+    ("Stage 1 current after start-up", "least of three cases", "startup", "i1_ma", "mA", ">= 2",
+     "extracted"),
+    ("Model against circuit, abs S21 error", "1 GHz", "model", "s21_err_db", "dB", "<= 0.5",
+     "model and extracted"),
+]
+
+# parameter, bench, figure, unit, limit
+CONTROLLER = [
+    ("Testbench checks failed", "logic", "failures", "", "0"),
+    ("Testbench checks made", "logic", "checks", "", ">= 100"),
+    ("Unknown outputs after reset (Icarus)", "logic", "unknown_outputs", "", "0"),
+    ("Routing and antenna violations", "flow", "route_violations", "", "0"),
+    ("Worst slack, ss 100 C 1.60 V, 5% derate", "flow", "slack_slow_ns", "ns", ">= 0"),
+    ("Worst slack, ff -40 C 1.95 V, 5% derate", "flow", "slack_fast_ns", "ns", ">= 0"),
+]
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def figures(folder):
+    """name -> value printed by a bench's post script, command or deck in one run folder."""
+    for log in ("post.log", "command.log", "run.log"):
+        path = folder / log
+        if path.is_file():
+            found = {}
+            for line in path.read_text().splitlines():
+                match = LINE.match(line.strip())
+                if match:
+                    found[match.group(1)] = float(match.group(2))
+            if found:
+                return found
+    raise DatasheetError(f"no figures in {folder}")
+
+
+def corner_values(run, core, bench, name):
+    root = core if bench == "core" else run
+    values = {}
+    for corner in CORE_CORNERS if bench == "core" else CORNERS:
+        table = figures(root / bench / corner)
+        if name not in table:
+            raise DatasheetError(f"{bench}/{corner} printed no {name}")
+        values[corner] = table[name]
+    return values
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    magnitude = math.floor(math.log10(abs(value)))
+    digits = max(0, 2 - magnitude) if abs(value) < 1000 else 0
+    return f"{value:,.{min(digits, 3)}f}"
+
+
+def grid(header, rows):
+    """An RST simple table with aligned columns."""
+    widths = [max(len(str(line[k])) for line in [header] + rows) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in rows]
+    lines.append(rule)
+    return "\n".join(lines) + "\n"
+
+
+def banner(name, label):
+    return (f".. {name} : generated by python3 -m chivra.datasheet from the run of {label}.\n"
+            ".. Do not edit; rerun the generator on a new run.\n\n")
+
+
+def characteristics(run, core, label):
+    rows = []
+    for parameter, conditions, bench, name, unit, limit, source in CHARACTERISTICS:
+        values = corner_values(run, core, bench, name)
+        low = min(values, key=values.get)
+        high = max(values, key=values.get)
+        rows.append([parameter, conditions or "", f"{number(values[low])} ({low})", number(values["tt"]),
+                     f"{number(values[high])} ({high})", unit, limit or "", source])
+
+    # mismatch samples at typical: least, mean and greatest sample
+    with open(run / "values.csv", newline="") as handle:
+        samples = [float(row["value"]) for row in csv.DictReader(handle)
+                   if row["row"] == "s21_mismatch" and row["where"].startswith("tt sample")]
+    if len(samples) < 2:
+        raise DatasheetError("values.csv holds no mismatch samples of s21_mismatch")
+    rows.insert(1, ["Gain S21, least in band", f"{len(samples)} mismatch samples at tt",
+                    f"{number(min(samples))} (sample)", f"{number(statistics.mean(samples))} (mean)",
+                    f"{number(max(samples))} (sample)", "dB", ">= 12", "extracted"])
+    header = ["Parameter", "Conditions", "Min (corner)", "Typ (tt)", "Max (corner)", "Unit", "Limit",
+              "Source"]
+    return banner("characteristics.rst", label) + grid(header, rows)
+
+
+def controller(run, label):
+    rows = []
+    for parameter, bench, name, unit, limit in CONTROLLER:
+        folder = run / bench / "tt"
+        table = figures(folder)
+        if name not in table:
+            raise DatasheetError(f"{bench} printed no {name}")
+        rows.append([parameter, number(table[name]), unit, limit])
+    return banner("controller.rst", label) + grid(["Figure", "Value", "Unit", "Limit"], rows)
+
+
+def budget(run, label):
+    rows = {}
+    for corner in CORNERS:
+        blocks = model.load_blocks(run / "model" / corner / "blocks")
+        rows[corner] = model.budget(blocks)
+    return banner("budget.rst", label) + model.budget_table_rst(rows)
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__, file=sys.stderr)
+        return 2
+    run, core, label, out = Path(argv[0]), Path(argv[1]), argv[2], Path(argv[3])
+    try:
+        tables = {"characteristics.rst": characteristics(run, core, label),
+                  "controller.rst": controller(run, label),
+                  "budget.rst": budget(run, label)}
+    except (DatasheetError, model.ModelError, OSError, ValueError) as exc:
+        print(f"datasheet: {exc}", file=sys.stderr)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    for name, text in tables.items():
+        (out / name).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

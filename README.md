@@ -171,9 +171,11 @@ design notes). The startup figures a, b and c are its three cases.
 
 ## 3. Use
 
-The project needs ngspice 45, Magic, netgen and KLayout, the sky130A PDK under
-`$PDK_ROOT`, Python 3.11 with the pinned packages of `requirements.txt`, GNU
-make and the `signoff` command. `signoff` is the project's sign-off tool and
+The project needs ngspice 45 (with d_cosim and its Icarus interface), Magic,
+netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD-flow-scripts under
+`$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the pinned
+packages of `requirements.txt` (numpy, scipy and scikit-rf for the model,
+matplotlib for the datasheet curves), GNU make and the `signoff` command. `signoff` is the project's sign-off tool and
 its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is on the pending list.
 
@@ -206,8 +208,10 @@ The following table lists where each part lives.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, with the reasons for each size |
 | `layout/` | the core's gdstk layout script, the finger merge for extracted netlists, the layout picture |
-| `benches/` | plain ngspice decks, one per bench, and the crossing corners |
-| `chivra/` | Python package: gm/ID and fT tables (`gmid`), model headers (`kit`), figure extraction (`measure`, `benches`), noise shares (`noise_budget`), results tables (`figures`, `crossings`) |
-| `tests/` | pytest tests of the measurement code; decks written for them are in `tests/cases/`, planted faults in `tests/faults/` |
+| `rtl/` | the duty-cycle controller `chivra_duty.sv`, its self-checking testbench and reset test in `rtl/tb/` |
+| `flow/` | the controller's stock OpenROAD flow on sky130hd (`flow/run.sh`) with its configuration and constraints |
+| `benches/` | plain ngspice decks, one per bench, the model's block benches in `benches/model/`, the controller's settings for the burst bench, and the crossing corners |
+| `chivra/` | Python package: gm/ID and fT tables (`gmid`), model headers (`kit`), figure extraction (`measure`, `benches`), noise shares (`noise_budget`), the block model (`model`) and its command bench (`model_bench`), the controller's bench runner (`logic`), results tables (`figures`, `crossings`), datasheet tables and curves (`datasheet`, `plots`) |
+| `tests/` | pytest tests of the measurement code, the model, the logic runner and the flow report reader; inputs written for them are in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (the whole circuit, each drawn cell, the core), the copy of the locked limits, and the pending list |
-| `doc/` | design review table, controller behaviour, design notes, layout picture |
+| `doc/` | datasheet (`doc/datasheet.rst`, with its generated tables in `doc/datasheet/`), controller datasheet, design review table, design notes, curves and layout picture |
