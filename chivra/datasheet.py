@@ -11,18 +11,17 @@ figure is missing, so that no table is written with a gap.
 """
 import csv
 import math
-import re
 import statistics
 import sys
 from pathlib import Path
 
 from chivra import model
+from chivra.figures import read
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 
 # the core's own configuration runs typical and its least and most gain
 CORE_CORNERS = ["tt", "ff_hot", "ss_cold"]
-LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # parameter, conditions, bench, figure, unit, limit, source
 CHARACTERISTICS = [
@@ -76,18 +75,11 @@ class DatasheetError(RuntimeError):
 
 
 def figures(folder):
-    """name -> value printed by a bench's post script, command or deck in one run folder."""
-    for log in ("post.log", "command.log", "run.log"):
-        path = folder / log
-        if path.is_file():
-            found = {}
-            for line in path.read_text().splitlines():
-                match = LINE.match(line.strip())
-                if match:
-                    found[match.group(1)] = float(match.group(2))
-            if found:
-                return found
-    raise DatasheetError(f"no figures in {folder}")
+    """name -> value printed by a bench in one run folder."""
+    found = read(folder)
+    if not found:
+        raise DatasheetError(f"no figures in {folder}")
+    return {name: float(value) for name, value in found.items()}
 
 
 def corner_values(run, core, bench, name):

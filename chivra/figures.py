@@ -20,8 +20,8 @@ LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def read(folder):
-    """Figures of a deck's post script, or of a command bench."""
-    for log in ("post.log", "command.log"):
+    """Figures of a deck's post script, a command bench or a deck's own echo."""
+    for log in ("post.log", "command.log", "run.log"):
         path = folder / log
         if path.is_file():
             figures = {}

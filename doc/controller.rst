@@ -118,7 +118,8 @@ through the release and 2000 cycles of bursts, a second reset inside a
 burst, and a release on a clock edge with ``run`` low. Any value other than
 0 or 1 (X or Z) counts as unknown.
 
-The following table gives the figures of the bench and their limits.
+The following table gives the figures of the bench and their limits, from
+``signoff run signoff/chivra.toml --release`` of 2026-12-20.
 
 ================== ============== ============
 Figure             Limit          Result

@@ -90,16 +90,23 @@ the five corners and its value at tt. Its source is one of these:
 * model: the cascaded block model, whose parameters come from block benches
   on the extracted leaves at the same corner in the same run
 
-Every figure comes from the sign-off runs named in the table's first line.
-The limit is the specification's, where it sets one.
+Every figure comes from two runs of 2026-12-20: ``signoff run
+signoff/chivra.toml --release`` for the whole circuit and the model, and
+``signoff run signoff/chivra_core.toml`` for the whole core. The tables are
+generated from them by ``make datasheet``. The limit is the specification's,
+where it sets one.
 
 .. include:: datasheet/characteristics.rst
 
-The noise figure misses its limit at ss_hot and ff_hot, at 1.5 GHz, and
-stays open. Stage 1's input device sets it with the 1.3 pF that the input
-node carries, and the active power row at tt bounds the current that could
-lower it. The S21 of 20 mismatch samples at tt holds the 12 dB row in the
-same run.
+The noise figure misses its limit at ss_hot (5.31 dB) and ff_hot (5.03 dB),
+at 1.5 GHz, and stays open. Stage 1's input device sets it with the 1.3 pF
+that the input node carries, and the active power row at tt bounds the
+current that could lower it.
+
+The model's wake-up time is 20 to 30 ns longer than the extracted one,
+because its wake constants are fitted to each block's gain at 250 MHz,
+where stage 1 settles later than at 1 GHz. It is used for the burst records
+only.
 
 5. Typical curves
 =================

@@ -52,39 +52,56 @@ The core layout below is drawn by `layout/chivra_layout.py` and pictured by
 
 ## 2. Results
 
-The following table gives the main figures of the whole sign-off run of
-2026-12-20, `signoff run signoff/chivra.toml` on 8 cores, as `.ci/run` made it
-on a fresh clone. Every leaf is drawn
+The following table gives the main figures of `signoff run
+signoff/chivra.toml --release` of 2026-12-20 on 8 cores. Every leaf is drawn
 and simulated from its extracted netlist (capacitance only, fingers merged),
 with the top's wiring from `cells/chivra.spice`. Worst corner means the worst
-of tt, ss_hot, ss_cold, ff_hot and ff_cold. The last row is the top's own row
-from `signoff run signoff/chivra_core.toml`, on the whole extracted core.
+of tt, ss_hot, ss_cold, ff_hot and ff_cold. The row on the whole extracted
+core comes from `signoff run signoff/chivra_core.toml` of the same day. The
+datasheet (`doc/datasheet.rst`) gives the same figures with their least and
+greatest values, the typical curves and the block budget.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | S21, least over 0.1 to 1.5 GHz | at least 12 dB | 14.07 dB | 12.52 dB (ff_hot) | extracted leaves | met |
-| Noise figure, greatest over 0.2 to 1.5 GHz | at most 5 dB | 4.40 dB | 5.31 dB (ss_hot) | extracted leaves | missed, pending |
+| Noise figure, greatest over 0.2 to 1.5 GHz | at most 5 dB | 4.39 dB | 5.31 dB (ss_hot) | extracted leaves | missed, pending |
 | S11, greatest over 0.1 to 1.5 GHz | at most -8 dB | -10.26 dB | -8.17 dB (ss_cold) | extracted leaves | met |
 | Input 1 dB compression at 1 GHz | at least -20 dBm | -18.67 dBm | -19.82 dBm (ss_cold) | extracted leaves | met |
 | Active power, EN high | at most 25 mW at tt | 24.72 mW | | extracted leaves | met |
 | Power-down supply current | at most 2 uA at ff_hot | 0.002 uA | 0.020 uA (ff_hot) | extracted leaves | met |
 | Wake-up to within 1 dB, -40 dBm tone | at most 500 ns | 260.5 ns | 348.5 ns (ss_hot) | extracted leaves | met |
-| Burst tone gain, whole circuit | at least 12 dB | 14.62 dB | 13.01 dB (ff_hot) | extracted leaves | met |
+| Burst tone gain in the rx_valid window, EN from chivra_duty under d_cosim | at least 12 dB | 14.63 dB | 13.02 dB (ff_hot) | extracted leaves | met |
 | Rollett K, least over 10 MHz to 20 GHz | at least 1 | 457 | 321 (ff_cold) | extracted leaves | met |
 | Rollett abs(Delta), greatest | at most 1 | 0.804 | 0.817 (ss_hot) | extracted leaves | met |
 | Stage 1 loop phase margin, input open | at least 45 deg | 69.2 deg | 66.7 deg (ss_hot) | extracted leaves | met |
 | Reference current after start-up, least of three cases | at least 10 uA | 35.4 uA | 23.3 uA (ss_cold) | extracted leaves | met |
 | Stage 1 current after start-up, least of three cases | at least 2 mA | 5.17 mA | 3.19 mA (ss_cold) | extracted leaves | met |
 | S21, 20 mismatch samples at tt | at least 12 dB | 13.41 dB (worst sample) | | extracted leaves | met |
-| Noise figure at tt (stretch) | at most 3.5 dB | 4.40 dB | | extracted leaves | missed |
+| Model against circuit, abs S21 error at 1 GHz | at most 0.5 dB | 0.009 dB | 0.030 dB (ss_hot) | model and extracted leaves | met |
+| Controller testbench: failed checks, checks made | 0, at least 100 | 0 of 1,158,998 | | RTL in Icarus | met |
+| Controller reset test: unknown outputs | 0 | 0 | | RTL in Icarus | met |
+| Controller flow on sky130hd at 50 MHz: violations, worst slack slow and fast (5% derate) | 0, at least 0 ns | 0, 0.191 ns, 0.283 ns | | routed netlist | met |
+| Noise figure at tt (stretch) | at most 3.5 dB | 4.39 dB | | extracted leaves | missed |
 | S11 at every corner (stretch) | at most -10 dB | -10.26 dB | -8.17 dB (ss_cold) | extracted leaves | missed |
-| Model, controller logic and flow rows | | | | | not built, pending |
 | S21 at 1 GHz, whole extracted core (project row) | at least 12 dB | 14.66 dB | 13.11 dB (ff_hot) | extracted core | met |
 
-The core measures 521 by 152 um (chivra.area_um2 = 79,155 um2, against the
-plan's 0.08 mm2). The limits that stay unmet are listed with their reasons in
-`signoff/pending`, and the design review (`doc/design_review.rst`) gives
-the device margins and the crossings of the specification's ranges.
+The model gives an average power of 187 uW at tt (283 uW at ff_hot) at a
+1% duty cycle and a noise figure at 1 GHz within 0.002 dB of the circuit's
+(model bench, same run). The core measures 521 by 152 um (chivra.area_um2 =
+79,155 um2, against the plan's 0.08 mm2). The controller places 542 logic
+cells (61 flip-flops) in a 116 um square on sky130hd and is not part of the
+drawn core.
+
+The release run ended with SIGNOFF FAIL: every check passed except the noise
+figure row, which stays open on the pending list, and a release allows
+nothing open. The four planted faults were caught in the same runs: the
+start-up injector left open (startup row), rx_valid one cycle early (2,104
+failed checks), the stage 1 cascode wired to VCAS2 in the top (model error
+0.39 to 2.23 dB, over 0.5 dB at four corners) and, in the core's
+configuration, VB2 and VCAS2 swapped in the top layout (LVS). The limits
+that stay unmet are listed with their reasons in `signoff/pending`, and the
+design review (`doc/design_review.rst`) gives the device margins and the
+crossings of the specification's ranges.
 
 ### 2.1 Every bench figure
 
@@ -93,7 +110,11 @@ same run, pasted here unedited. Each bench prints it as `name = number` in the
 unit that its name ends with. `f_*` are each group's terms of the noise factor
 F-1 at 0.2, 1 and 1.5 GHz; on the extracted leaves the devices are renumbered,
 so only whole blocks are grouped (the schematic's device groups are in the
-design notes). The startup figures a, b and c are its three cases.
+design notes). The startup figures a, b and c are its three cases. The
+model's figures are its cascade at 1 GHz (`*_model_*`), the whole circuit that
+it is held to (`*_circuit_*`), each block's gain and noise figure in place,
+and each block's wake delay and time constant. The logic and flow benches run
+once, with no corner.
 
 | bench | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -166,8 +187,41 @@ design notes). The startup figures a, b and c are its three cases.
 | startup | i1_b_ma | 5.169 | 4.507 | 3.194 | 7.63 | 5.185 |
 | startup | iref_c_ua | 35.36 | 32.97 | 23.3 | 50.19 | 36.78 |
 | startup | i1_c_ma | 5.169 | 4.507 | 3.194 | 7.63 | 5.185 |
-| burst | gain_db | 14.62 | 14.7 | 15.11 | 13.01 | 15.24 |
-| burst | off_gain_db | -81.63 | -81.65 | -81.8 | -81.46 | -81.9 |
+| burst | gain_db | 14.63 | 14.75 | 15.11 | 13.02 | 15.24 |
+| burst | valid_step_db | 0.06448 | 0.1421 | -0.04725 | 0.02196 | 0.00433 |
+| burst | lead_ns | 375 | 375 | 375 | 375 | 375 |
+| burst | off_gain_db | -81.64 | -81.68 | -81.81 | -81.47 | -81.9 |
+| model | s21_err_db | 0.008775 | 0.02966 | 0.0064 | 0.01074 | 0.01155 |
+| model | s21_model_db | 14.64 | 14.73 | 15.12 | 13.03 | 15.25 |
+| model | s21_circuit_db | 14.63 | 14.7 | 15.12 | 13.02 | 15.24 |
+| model | nf_model_db | 4.021 | 4.813 | 3.619 | 4.652 | 3.018 |
+| model | nf_circuit_db | 4.02 | 4.812 | 3.618 | 4.652 | 3.016 |
+| model | iip3_model_dbm | -9.187 | -10.09 | -10.4 | -7.941 | -9.178 |
+| model | p1db_model_dbm | -18.82 | -19.72 | -20.04 | -17.58 | -18.81 |
+| model | fit_error_max_db | 0.2278 | 0.512 | 0.1864 | 0.2669 | 0.1983 |
+| model | gain_stage1_db | 15.37 | 15.45 | 14.57 | 14.89 | 15.79 |
+| model | nf_stage1_db | 3.275 | 4.045 | 2.996 | 3.656 | 2.371 |
+| model | gain_stage2_db | 2.356 | 2.219 | 2.935 | 1.578 | 2.518 |
+| model | nf_stage2_db | 4.767 | 5.491 | 3.792 | 5.774 | 3.939 |
+| model | gain_buffer_db | -3.672 | -4.18 | -3.7 | -3.592 | -2.656 |
+| model | nf_buffer_db | 1.74 | 2.138 | 1.259 | 2.188 | 1.124 |
+| model | tau_stage1_ns | 15.76 | 14.3 | 21.04 | 24.71 | 16.89 |
+| model | delay_stage1_ns | 248.7 | 344.8 | 287.9 | 189.3 | 180.3 |
+| model | tau_stage2_ns | 14.28 | 0.8349 | 42.31 | 10.85 | 6.942 |
+| model | delay_stage2_ns | 223 | 324.8 | 203.5 | 185.2 | 174.8 |
+| model | tau_buffer_ns | 6.249 | 18.74 | 11.51 | 0.03801 | 51.96 |
+| model | delay_buffer_ns | 224 | 300.2 | 273.9 | 92.05 | 60.3 |
+| model | tau_bias_ns | 31.52 | 51.21 | 25.99 | 37.15 | 19.76 |
+| model | delay_bias_ns | 139.8 | 183.4 | 186.4 | 104.9 | 108.3 |
+| model | p_burst_1pct_uw | 187.2 | 133.3 | 130.1 | 282.9 | 247.1 |
+| model | e_wake_nj | 18.72 | 13.33 | 13.01 | 28.29 | 24.71 |
+| model | t_wake_model_ns | 285.4 | 378.5 | 343.2 | 245 | 225.4 |
+| logic | failures | 0 | - | - | - | - |
+| logic | checks | 1.159e+06 | - | - | - | - |
+| logic | unknown_outputs | 0 | - | - | - | - |
+| flow | route_violations | 0 | - | - | - | - |
+| flow | slack_slow_ns | 0.191 | - | - | - | - |
+| flow | slack_fast_ns | 0.283 | - | - | - | - |
 
 ## 3. Use
 
@@ -188,10 +242,11 @@ and the tests pass with
 
     make test
 
-which builds the gm/ID and fT tables, the GDS and the extracted netlists,
-runs pytest on the measurement code, then `signoff run` whole on each
-configuration in `signoff/`, and prints the pending list and every bench
-figure. CI runs `.ci/run`, which installs the pinned packages and calls
+which builds the gm/ID and fT tables, the GDS and the extracted netlists and
+the controller's simulation image for d_cosim, runs pytest, then `signoff
+run` whole on each configuration in `signoff/`, and prints the pending list
+and every bench figure. After a sign-off run, `make datasheet` regenerates
+the datasheet's tables and curves from it. CI runs `.ci/run`, which installs the pinned packages and calls
 `make test`. The whole of `.ci/run` on a fresh clone with an empty HOME took
 10 minutes 46 seconds of wall time on 8 cores (run of 2026-12-20, 48 CPU
 minutes), of which `signoff run signoff/chivra.toml` took 8 minutes.
