@@ -248,8 +248,9 @@ run` whole on each configuration in `signoff/`, and prints the pending list
 and every bench figure. After a sign-off run, `make datasheet` regenerates
 the datasheet's tables and curves from it. CI runs `.ci/run`, which installs the pinned packages and calls
 `make test`. The whole of `.ci/run` on a fresh clone with an empty HOME took
-10 minutes 46 seconds of wall time on 8 cores (run of 2026-12-20, 48 CPU
-minutes), of which `signoff run signoff/chivra.toml` took 8 minutes.
+18 minutes 24 seconds of wall time on 8 cores (run of 2026-12-20, 81 CPU
+minutes), of which `signoff run signoff/chivra.toml` took 15 minutes (its
+benches 12.5 minutes, its three planted faults 2.2 minutes).
 
 Two runs stay outside CI and are recorded in the design review: `make review`
 (device margins on the schematic at every corner) and `make crossings` (the
