@@ -94,12 +94,17 @@ def shunt_rc(impedance, source=False):
     return 1 / admittance.real, max(admittance.imag / OMEGA0, 1e-18)
 
 
+def shunt_impedance(source):
+    """Impedance at 1 GHz of a shunt R and C."""
+    source_r, source_c = source
+    return complex(1 / (1 / source_r + 1j * OMEGA0 * source_c))
+
+
 def divider(z_in, source, frequency=None):
     """V_in/V_s at 1 GHz for a source of shunt R and C into the block's input."""
     if frequency is not None:
         z_in = at_f0(frequency, z_in)
-    source_r, source_c = source
-    z_source = 1 / (1 / source_r + 1j * OMEGA0 * source_c)
+    z_source = shunt_impedance(source)
     return z_in / (z_in + z_source)
 
 
@@ -144,7 +149,7 @@ def small_signal(block, folder, header, netlist, in_dc, load):
     return frequency, z_in, gain, z_out, v_out / v_in
 
 
-def fit(frequency, values, orders, what):
+def fit(frequency, values, orders):
     inside = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     result = model.fit_zpk(frequency[inside], values[inside], *orders)
     error = np.abs(20 * np.log10(np.abs(result(frequency[inside]) / values[inside])))
@@ -175,8 +180,7 @@ def tone(block, folder, header, netlist, in_dc, source, load, amplitudes):
 
     # v_out1 = a1 A + 3/4 a3 A^3, so a3 follows from the drop of the large-signal gain
     a3 = 4 / 3 * (large_out / large_in - a1) / large_in ** 2
-    vip3 = math.sqrt(4 / 3 * abs(a1 / a3)) if a3 != 0 else math.inf
-    return nf_db, a1, a3, vip3
+    return nf_db, a1, a3, model.vip3_from_coefficients(a1, a3)
 
 
 # ----------------------------------------------------------------------------
@@ -287,12 +291,11 @@ def corner_run(folder, header, netlist, corner, vdd):
         frequency, z_in, gain, z_out, gain_insitu = small[block]
         fits = {}
         for what, values in (("zin", z_in), ("gain", gain), ("zout", z_out)):
-            fits[what], fit_error[f"{block}_{what}"] = fit(frequency, values, ORDERS[what][block], what)
+            fits[what], fit_error[f"{block}_{what}"] = fit(frequency, values, ORDERS[what][block])
         nf_db, a1, a3, vip3 = tones[block]
-        source_r, source_c = sources[block]
         blocks.append(model.Block(
             name=block, corner=corner, zin=fits["zin"], gain=fits["gain"], zout=fits["zout"],
-            z_source=complex(1 / (1 / source_r + 1j * OMEGA0 * source_c)), nf_db=nf_db,
+            z_source=shunt_impedance(sources[block]), nf_db=nf_db,
             gain_insitu=at_f0(frequency, gain_insitu), vip3=vip3, a1=a1, a3=a3,
             delay_ns=constants[block][0] * 1e9, tau_ns=constants[block][1] * 1e9,
             i_active_ma=currents[block][0], i_pd_ua=currents[block][1], vdd=vdd))
