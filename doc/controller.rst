@@ -61,8 +61,10 @@ L + W to P - 1 (rest, at least 1)       low          low
 W of them. ``rx_valid`` rises exactly L cycles after ``lna_en``, and both
 fall on the same edge. Cycle P is cycle 0 of the next period.
 
-``LEAD_MIN`` is 12 because the worst measured wake-up is 348.5 ns (extracted
-layout, corner ss_hot), and 12 cycles at 32 MHz last 375 ns. It counts
+``LEAD_MIN`` is 12 because the worst measured wake-up is 348.5 ns (wake
+bench on the extracted leaves at ss_hot, in ``signoff run
+signoff/chivra.toml --release`` of 2026-12-20), and 12 cycles at 32 MHz last
+375 ns. It counts
 cycles, so it covers the wake-up at the 32 MHz clock only. A 50 MHz clock
 would need 18 cycles.
 
