@@ -164,17 +164,22 @@ def levels(time, amplitude, tolerance=1e-6):
     return spans
 
 
-def p1db(folder, log):
-    time, (amplitude, output, drain1, drain2, rfout) = real_columns(measure.load(folder / "p1db.dat"), 5)
-    spans = levels(time, amplitude)
-    if len(spans) < 8:
-        raise MeasureError(f"found {len(spans)} tone levels, expected at least 8")
+def compression_curve(time, amplitude, output):
+    """Available power (dBm) and gain (dB) of each tone level, over its second half."""
     powers, gains = [], []
-    for start, stop, emf in spans:
+    for start, stop, emf in levels(time, amplitude):
         window_start = stop - math.floor((stop - start) / 2 * TONE) / TONE
         out = measure.tone_amplitude(time, output, TONE, window_start, stop)
         powers.append(float(measure.dbm(emf / 2)))
         gains.append(20 * math.log10(2 * out / emf))
+    return powers, gains
+
+
+def p1db(folder, log):
+    time, (amplitude, output, drain1, drain2, rfout) = real_columns(measure.load(folder / "p1db.dat"), 5)
+    powers, gains = compression_curve(time, amplitude, output)
+    if len(powers) < 8:
+        raise MeasureError(f"found {len(powers)} tone levels, expected at least 8")
     point = measure.compression_point(powers, gains, gains[0])
     return {"ip1db_dbm": point, "gain_small_db": gains[0], "gain_last_db": gains[-1]}
 

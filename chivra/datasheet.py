@@ -15,10 +15,10 @@ import statistics
 import sys
 from pathlib import Path
 
-from chivra import model
+from chivra import kit, model
 from chivra.figures import read
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+CORNERS = list(kit.corners())
 
 # the core's own configuration runs typical and its least and most gain
 CORE_CORNERS = ["tt", "ff_hot", "ss_cold"]

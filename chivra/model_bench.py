@@ -13,7 +13,6 @@ whole circuit's S-parameters to build/model/CORNER.s2p.
 import concurrent.futures
 import math
 import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -21,7 +20,8 @@ import numpy as np
 import skrf
 
 from chivra import measure, model, spice
-from chivra.measure import BOLTZMANN, T0, MeasureError
+from chivra.benches import complex_columns, echoed
+from chivra.measure import MeasureError
 from chivra.model import ModelError
 from chivra.spice import SimulationError
 
@@ -67,21 +67,6 @@ def simulate(name, folder, header, netlist, params=None, top=False):
     return folder, log
 
 
-def echoed(log, name):
-    values = [line.split("=", 1)[1] for line in log.splitlines()
-              if line.split("=", 1)[0].strip() == name and "=" in line]
-    if len(values) != 1:
-        raise MeasureError(f"'{name}' echoed {len(values)} times")
-    return float(values[0])
-
-
-def complex_columns(path, count):
-    """wrdata of complex vectors: frequency, then real and imaginary parts of each."""
-    data = spice.read_table(path, 3 * count)
-    frequency = data[:, 0]
-    return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
-
-
 def shunt_rc(impedance, source=False):
     """Parallel R and C equal to an impedance at 1 GHz (C floored at 1 aF).
 
@@ -117,7 +102,7 @@ def at_f0(frequency, values):
 # ----------------------------------------------------------------------------
 def whole(folder, header, netlist):
     run, log = simulate("whole", folder, header, netlist, top=True)
-    frequency, (s11, s12, s21, s22) = complex_columns(run / "whole_sp.dat", 4)
+    frequency, (s11, s12, s21, s22) = complex_columns(measure.load(run / "whole_sp.dat"), 4)
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
                            s=np.stack([[s11, s12], [s21, s22]]).transpose(2, 0, 1), z0=50,
                            name="chivra")
@@ -136,8 +121,8 @@ def small_signal(block, folder, header, netlist, in_dc, load):
     if load is not None:
         params.update(load_r=load[0], load_c=load[1])
     run, _ = simulate(f"small_{block}", folder, header, netlist, params)
-    frequency, (v_in, i_in, v_out) = complex_columns(run / "small_drive.dat", 3)
-    _, (v_inject,) = complex_columns(run / "small_inject.dat", 1)
+    frequency, (v_in, i_in, v_out) = complex_columns(measure.load(run / "small_drive.dat"), 3)
+    _, (v_inject,) = complex_columns(measure.load(run / "small_inject.dat"), 1)
     omega = 2 * math.pi * frequency
     if load is None:
         z_load = 1 / (1j * omega * 1e-9) + 1 / (1 / 50 + 1j * omega * 200e-15)

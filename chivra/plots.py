@@ -18,11 +18,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from chivra import measure, model  # noqa: E402
-from chivra.benches import TONE, levels, real_columns  # noqa: E402
+from chivra import kit, measure, model  # noqa: E402
+from chivra.benches import TONE, complex_columns, compression_curve, real_columns  # noqa: E402
 from chivra.spice import SimulationError  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+CORNERS = list(kit.corners())
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
            "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
 SIZE = (6.0, 3.6)
@@ -45,18 +45,13 @@ def save(fig, axes, path):
     plt.close(fig)
 
 
-def complex_table(path, count):
-    data = measure.load(path, 3 * count)
-    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
-
-
 # ----------------------------------------------------------------------------
 # small signal
 # ----------------------------------------------------------------------------
 def sparameters(run, blocks, out):
     fig, axes = figure("S21 and S11, extracted leaves", "Frequency (GHz)", "dB")
     for corner in CORNERS:
-        frequency, (s11, _, s21, _) = complex_table(run / "sparam" / corner / "sparam.dat", 4)
+        frequency, (s11, _, s21, _) = complex_columns(measure.load(run / "sparam" / corner / "sparam.dat"), 4)
         keep = (frequency >= 5e7) & (frequency <= 3e9)
         axes.semilogx(frequency[keep] / 1e9, 20 * np.log10(np.abs(s21[keep])),
                       color=COLOURS[corner], label=f"S21 {corner}")
@@ -90,12 +85,7 @@ def compression(run, out):
     for corner in CORNERS:
         time, (amplitude, output, *_) = real_columns(
             measure.load(run / "p1db" / corner / "p1db.dat"), 5)
-        powers, gains = [], []
-        for start, stop, emf in levels(time, amplitude):
-            window_start = stop - math.floor((stop - start) / 2 * TONE) / TONE
-            tone = measure.tone_amplitude(time, output, TONE, window_start, stop)
-            powers.append(float(measure.dbm(emf / 2)))
-            gains.append(20 * math.log10(2 * tone / emf))
+        powers, gains = compression_curve(time, amplitude, output)
         axes.plot(powers, gains, marker=".", color=COLOURS[corner], label=corner)
     save(fig, axes, out / "compression.png")
 
