@@ -3,16 +3,20 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
-BENCHES := sparam noise loop p1db power pd wake startup burst model
+BENCHES := sparam noise loop p1db power pd wake startup burst burst_50m model
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all kit tables gds netlists rtl picture pytest typical review crossings datasheet signoff test clean
+.PHONY: all packages kit tables gds views netlists rtl picture pytest typical review crossings datasheet signoff test clean
 
 all: tables
 
+# pinned Python packages, so that a fresh machine needs no other set-up
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
 # model headers and gm/ID tables, built from the kit
-kit:
+kit: packages
 	$(PYTHON) -m chivra.kit build/kit
 
 tables: kit
@@ -20,8 +24,12 @@ tables: kit
 
 # layout of the drawn cells, and their extracted netlists with merged fingers
 LEAVES := chivra_stage1 chivra_stage2 chivra_buffer chivra_bias
-gds:
+gds: packages
 	$(PYTHON) layout/chivra_layout.py build/gds
+
+# the core's LEF abstract, from the built GDS by Magic; views/chivra.lef is its committed copy
+views: gds
+	$(PYTHON) views/lef.py build/gds/chivra.gds build/views/chivra.lef
 
 # core layout picture for the README, from the built GDS
 picture: gds
@@ -35,13 +43,15 @@ netlists: gds
 rtl:
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/chivra_duty_burst.vvp rtl/chivra_duty.sv benches/chivra_duty_burst.sv
+	iverilog -g2012 -P chivra_duty_burst.CLK_PERIOD_PS=20000 -P chivra_duty_burst.PERIOD=60 \
+	    -P chivra_duty_burst.WINDOW=25 -o build/rtl/chivra_duty_burst_50m.vvp rtl/chivra_duty.sv benches/chivra_duty_burst.sv
 
 # measurement code
-pytest:
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
 # the whole circuit at typical
-typical: netlists rtl
+typical: packages netlists rtl
 	signoff sim signoff/chivra.toml $(BENCHES) --corner tt
 
 # device margins for the design review, on the schematic at every corner
@@ -66,17 +76,26 @@ crossings:
 RUN_LABEL ?= $(shell date -u +%Y-%m-%d)
 datasheet:
 	$(PYTHON) -m chivra.datasheet build/signoff/chivra/spec build/signoff/chivra_core/spec \
-	    "$(RUN_LABEL)" doc/datasheet
+	    build/gds/chivra_supply.csv "$(RUN_LABEL)" doc/datasheet
 	$(PYTHON) -m chivra.plots build/signoff/chivra/spec doc/images
 
-# every configuration, whole, then what stays open and every bench figure
+# every configuration, whole, then what stays open and every bench figure. The
+# core, whose extraction with resistance runs on one thread for minutes, runs
+# beside the others.
+CORE_CONFIG := signoff/chivra_core.toml
 signoff:
-	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	    echo "== signoff run $$config"; signoff run $$config; done
-	@echo "== signoff/pending"; cat signoff/pending
-	@echo "== bench figures"; $(PYTHON) -m chivra.figures
+	@mkdir -p build/logs
+	@signoff run $(CORE_CONFIG) > build/logs/chivra_core.log 2>&1 & core=$$!; status=0; \
+	for config in $(filter-out $(LIMITS) $(CORE_CONFIG),$(CONFIGS)); do \
+	    echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	wait $$core || status=1; \
+	echo "== signoff run $(CORE_CONFIG)"; cat build/logs/chivra_core.log; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== bench figures"; $(PYTHON) -m chivra.figures || status=1; \
+	exit $$status
 
-test: tables netlists rtl pytest signoff
+test: packages tables netlists views rtl pytest signoff
+
 
 clean:
 	rm -rf build

@@ -2,11 +2,13 @@ Chivra listen burst: EN from the duty-cycle controller, -40 dBm 1 GHz tone
 * ----------------------------------------------------------------------------
 * burst.sp : whole circuit through one burst scheduled by chivra_duty
 * ----------------------------------------------------------------------------
-* chivra_duty runs in Icarus through d_cosim on a 32 MHz clock, with period
-* 40, window 16 and lead 12 (benches/chivra_duty_burst.sv). run rises at 40 ns,
-* so lna_en is high from 62.5 to 937.5 ns and rx_valid from 437.5 to 937.5 ns.
-* The tone gain is taken over the rx_valid window, and the output must fall
-* away after EN drops.
+* chivra_duty runs in Icarus through d_cosim on a 32 MHz clock, set as such, with
+* period 40, window 16 and lead 12 (benches/chivra_duty_burst.sv). The lead is
+* raised to the least lead, 383.35 ns (the worst extracted wake-up, 348.5 ns,
+* with 10% to spare), which is 13 cycles (406.25 ns) at 32 MHz. run rises at
+* 40 ns, so lna_en is high from 62.5 to 968.75 ns and rx_valid from 468.75 to
+* 968.75 ns. The tone gain is taken over the rx_valid window, and the output
+* must fall away after EN drops; the next period would start at 1312.5 ns.
 .include cells/chivra.spice
 
 * supplies
@@ -45,7 +47,7 @@ rload out   0   50
 
 .control
 save v(out) v(en) v(src) v(rx_valid)
-tran 10p 1.15u 0 10p
+tran 10p 1.2u 0 10p
 wrdata burst.dat v(out) v(en) v(src) v(rx_valid)
 .endc
 .end

@@ -1,6 +1,6 @@
-Chivra core, S21 at 1 GHz between 50 ohm ports
+Chivra core with its supply network: power, gain and match
 * ----------------------------------------------------------------------------
-* core.sp : whole extracted core, gain at 1 GHz
+* core.sp : whole core extracted with resistance, power and S-parameters
 * ----------------------------------------------------------------------------
 
 * supply and enable
@@ -18,9 +18,17 @@ cload out   0    200f
 vp2   out   0    dc 0 ac 1 portnum 2 z0 50
 
 .control
-sp lin 3 0.9e9 1.1e9
-let s21_db = db(S_2_1)
-let s21_1g_db = s21_db[1]
-echo "s21_1g_db = $&s21_1g_db"
+* operating point with every node, for the supply drops
+op
+let vsupply = v(vdd)
+let i_total_ma = -i(vdd) * 1000
+echo "vsupply = $&vsupply"
+echo "i_total_ma = $&i_total_ma"
+set filetype=ascii
+write core_op.raw
+
+* band in 25 MHz steps, both ends on the grid
+sp lin 57 1e8 1.5e9
+wrdata band.dat S_1_1 S_1_2 S_2_1 S_2_2
 .endc
 .end

@@ -23,7 +23,8 @@ rload out  0   50 noisy=0
 
 .control
 op
-noise v(out) vsrc dec 40 1e8 2e9 1
+* band in 25 MHz steps, both ends on the grid
+noise v(out) vsrc lin 53 2e8 1.5e9 1
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
 set filetype=ascii

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from chivra import measure, noise_budget, spice
+from chivra import measure, noise_budget, spice, supply
 from chivra.measure import MeasureError
 from chivra.spice import SimulationError
 
@@ -61,22 +61,30 @@ def db(values):
 # small-signal benches
 # ----------------------------------------------------------------------------
 def sparam(folder, log):
-    frequency, (s11, s12, s21, s22) = complex_columns(measure.load(folder / "sparam.dat"), 4)
-    k_min, delta_max, _ = measure.stability(*(measure.band(frequency, s, *STABILITY_BAND)
+    sweep = np.vstack([measure.load(folder / "sparam.dat"), measure.load(folder / "sparam_top.dat")])
+    wide, (s11, s12, s21, s22) = complex_columns(sweep, 4)
+    k_min, delta_max, _ = measure.stability(*(measure.band(wide, s, *STABILITY_BAND, ends=True)
                                               for s in (s11, s12, s21, s22)))
-    impedance = 50 * (1 + s11) / (1 - s11)
-    return {
-        "s21_min_db": float(np.min(db(measure.band(frequency, s21, *BAND)))),
-        "s11_max_db": float(np.max(db(measure.band(frequency, s11, *BAND)))),
-        "s21_1g_db": measure.at_frequency(frequency, db(s21), TONE),
-        "s11_1g_db": measure.at_frequency(frequency, db(s11), TONE),
-        "s22_max_db": float(np.max(db(measure.band(frequency, s22, *BAND)))),
+    return band_figures(folder) | {
         "k_min": k_min,
         "delta_max": delta_max,
-        "rin_1g_ohm": measure.at_frequency(frequency, impedance.real, TONE),
-        "rin_1g5_ohm": measure.at_frequency(frequency, impedance.real, 1.5e9),
         "i_total_ma": echoed(log, "i_total_ma"),
     } | interstage(folder)
+
+
+def band_figures(folder, name="band.dat"):
+    """Gain, match and input resistance over the band, from a sweep that holds both its ends."""
+    frequency, (s11, _, s21, s22) = complex_columns(measure.load(folder / name), 4)
+    impedance = 50 * (1 + s11) / (1 - s11)
+    return {
+        "s21_min_db": float(np.min(db(measure.band(frequency, s21, *BAND, ends=True)))),
+        "s11_max_db": float(np.max(db(measure.band(frequency, s11, *BAND, ends=True)))),
+        "s21_1g_db": measure.at_frequency(frequency, db(s21), TONE),
+        "s11_1g_db": measure.at_frequency(frequency, db(s11), TONE),
+        "s22_max_db": float(np.max(db(measure.band(frequency, s22, *BAND, ends=True)))),
+        "rin_1g_ohm": measure.at_frequency(frequency, impedance.real, TONE),
+        "rin_1g5_ohm": measure.at_frequency(frequency, impedance.real, 1.5e9),
+    }
 
 
 def interstage(folder):
@@ -96,7 +104,7 @@ def interstage(folder):
 def noise(folder, log):
     frequency, (input_noise, _) = real_columns(measure.load(folder / "noise.dat"), 2)
     figure = measure.noise_figure_db(input_noise)
-    band = measure.band(frequency, figure, *NOISE_BAND)
+    band = measure.band(frequency, figure, *NOISE_BAND, ends=True)
     band_frequency = measure.band(frequency, frequency, *NOISE_BAND)
     figures = {
         "nf_max_db": float(np.max(band)),
@@ -114,6 +122,23 @@ def noise(folder, log):
         for group, share in noise_budget.groups(noise_budget.shares(raw, index)).items():
             figures[f"f_{group}_{label}"] = share * factor
     return figures
+
+
+def core(folder, log):
+    """The core extracted with resistance: power, band figures and supply drops."""
+    vdd = echoed(log, "vsupply")
+    current = echoed(log, "i_total_ma")
+    nodes = supply.supply_nodes(supply.read_netlist(folder / "cells.spice"))
+    voltages = {name: values[0] for name, values in spice.read_raw(folder / "core_op.raw").items()}
+    return ({"p_active_mw": current * vdd, "i_total_ma": current} | band_figures(folder)
+            | supply.drops(nodes, voltages, vdd))
+
+
+def core_noise(folder, log):
+    frequency, (input_noise, _) = real_columns(measure.load(folder / "noise.dat"), 2)
+    figure = measure.noise_figure_db(input_noise)
+    band = measure.band(frequency, figure, *NOISE_BAND, ends=True)
+    return {"nf_max_db": float(np.max(band)), "nf_1g_db": measure.at_frequency(frequency, figure, TONE)}
 
 
 def loop(folder, log):
@@ -257,9 +282,9 @@ def wake(folder, log):
             "wake_gain_db": 20 * math.log10(2 * final / 6.324555e-3)}
 
 
-def burst(folder, log):
+def burst(folder, log, name="burst.dat"):
     """Tone gain over the rx_valid window that the controller raised, and after EN falls."""
-    time, (output, enable, source, valid) = real_columns(measure.load(folder / "burst.dat"), 4)
+    time, (output, enable, source, valid) = real_columns(measure.load(folder / name), 4)
     rise = rising_edge(time, valid, 0.5 * np.max(valid))
     fall = falling_edge(time, valid, 0.5 * np.max(valid), rise)
     enable_rise = rising_edge(time, enable, 0.5 * np.max(enable))
@@ -274,6 +299,11 @@ def burst(folder, log):
             "valid_step_db": 20 * math.log10(first / awake),
             "lead_ns": (rise - enable_rise) * 1e9,
             "off_gain_db": 20 * math.log10(2 * max(asleep, 1e-12) / emf)}
+
+
+def burst_50m(folder, log):
+    """The burst at the 50 MHz clock at which the controller is signed off."""
+    return burst(folder, log, "burst_50m.dat")
 
 
 def startup(folder, log):
@@ -307,7 +337,8 @@ def review(folder, log):
 
 
 BENCHES = {"sparam": sparam, "noise": noise, "loop": loop, "p1db": p1db, "power": power,
-           "pd": pd, "wake": wake, "startup": startup, "burst": burst, "review": review}
+           "pd": pd, "wake": wake, "startup": startup, "burst": burst, "burst_50m": burst_50m,
+           "review": review, "core": core, "core_noise": core_noise}
 
 
 def main(argv):

@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
 # chivra/datasheet.py : datasheet tables from sign-off runs
 # ----------------------------------------------------------------------------
-"""Usage: python3 -m chivra.datasheet RUN CORE LABEL OUT
+"""Usage: python3 -m chivra.datasheet RUN CORE SUPPLY LABEL OUT
 
 RUN is the spec folder of a sign-off run of signoff/chivra.toml, CORE that of
-signoff/chivra_core.toml, LABEL the words that name the run in the tables
-(for example "2026-12-21, signoff run"), and OUT the folder that receives
-characteristics.rst, budget.rst and controller.rst. Exits non-zero when a
-figure is missing, so that no table is written with a gap.
+signoff/chivra_core.toml, SUPPLY the supply network table that the layout
+script writes beside the core's GDS, LABEL the words that name the run in the
+tables (for example "2026-12-21, signoff run"), and OUT the folder that
+receives characteristics.rst, budget.rst, controller.rst and supply.rst.
+Exits non-zero when a figure is missing, so that no table is written with a gap.
 """
 import csv
 import math
@@ -20,15 +21,21 @@ from chivra.figures import read
 
 CORNERS = list(kit.corners())
 
-# the core's own configuration runs typical and its least and most gain
-CORE_CORNERS = ["tt", "ff_hot", "ss_cold"]
+# the core's own configuration, extracted with resistance
+CORE_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot"]
+CORE_BENCHES = ("core",)
 
 # parameter, conditions, bench, figure, unit, limit, source
 CHARACTERISTICS = [
     ("Gain S21, least in band", "0.1 to 1.5 GHz", "sparam", "s21_min_db", "dB", ">= 12", "extracted"),
     ("Gain S21", "1 GHz", "sparam", "s21_1g_db", "dB", "", "extracted"),
-    ("Gain S21, whole core", "1 GHz, tt ff_hot ss_cold", "core", "s21_1g_db", "dB", ">= 12",
-     "extracted core"),
+    ("Gain S21, least in band, whole core", "0.1 to 1.5 GHz", "core", "s21_min_db", "dB", ">= 12",
+     "extracted core, RC"),
+    ("Gain S21, whole core", "1 GHz", "core", "s21_1g_db", "dB", ">= 12", "extracted core, RC"),
+    ("Input match S11, greatest in band, whole core", "0.1 to 1.5 GHz", "core", "s11_max_db", "dB",
+     "<= -8", "extracted core, RC"),
+    ("Active power, whole core", "EN high, operating point", "core", "p_active_mw", "mW", "<= 25 at tt",
+     "extracted core, RC"),
     ("Input match S11, greatest in band", "0.1 to 1.5 GHz", "sparam", "s11_max_db", "dB", "<= -8",
      "extracted"),
     ("Input resistance", "1 GHz", "sparam", "rin_1g_ohm", "ohm", "", "extracted"),
@@ -57,6 +64,8 @@ CHARACTERISTICS = [
      "extracted"),
     ("Model against circuit, abs S21 error", "1 GHz", "model", "s21_err_db", "dB", "<= 0.5",
      "model and extracted"),
+    ("Model against circuit, energy per wake", "800 ns after EN", "model", "e_wake_err_pct", "%", "<= 5",
+     "model and extracted"),
 ]
 
 # parameter, bench, figure, unit, limit
@@ -83,9 +92,9 @@ def figures(folder):
 
 
 def corner_values(run, core, bench, name):
-    root = core if bench == "core" else run
+    root = core if bench in CORE_BENCHES else run
     values = {}
-    for corner in CORE_CORNERS if bench == "core" else CORNERS:
+    for corner in CORE_CORNERS if bench in CORE_BENCHES else CORNERS:
         table = figures(root / bench / corner)
         if name not in table:
             raise DatasheetError(f"{bench}/{corner} printed no {name}")
@@ -158,15 +167,61 @@ def budget(run, label):
     return banner("budget.rst", label) + model.budget_table_rst(rows)
 
 
+# drop figure, what it is
+DROPS = [
+    ("drop_rail_stage1_mv", "VDD pin to stage 1's rail (src1's well tie)"),
+    ("drop_rail_stage2_mv", "VDD pin to stage 2 (R_L2's head)"),
+    ("drop_rail_buffer_mv", "VDD pin to the buffer's rail (hdr3's well tie)"),
+    ("drop_rail_bias_mv", "VDD pin to the bias block's rail (well ties)"),
+    ("drop_vdd_stage1_mv", "VDD pin to stage 1's device terminals"),
+    ("drop_vdd_buffer_mv", "VDD pin to the buffer's device terminals"),
+    ("drop_vdd_bias_mv", "VDD pin to the bias block's device terminals"),
+    ("src1_replica_abs_mv", "src1's source against its VP1 replica's source"),
+    ("rise_vss_stage1_mv", "stage 1's device terminals above the VSS pin"),
+    ("rise_vss_stage2_mv", "stage 2's device terminals above the VSS pin"),
+    ("rise_vss_buffer_mv", "the buffer's device terminals above the VSS pin"),
+    ("rise_vss_bias_mv", "the bias block's device terminals above the VSS pin"),
+]
+
+
+def supply(core, table, label):
+    """Worst supply drops at ff_hot, and every strap and via stack against its rating."""
+    found = figures(core / "core" / "ff_hot")
+    rows = []
+    for name, what in DROPS:
+        if name not in found:
+            raise DatasheetError(f"core/ff_hot printed no {name}")
+        rows.append([what, number(found[name])])
+    drops = grid(["Worst drop at ff_hot", "mV"], rows)
+
+    with open(table, newline="") as handle:
+        links = list(csv.DictReader(handle))
+    if not links:
+        raise DatasheetError(f"{table} holds no rows")
+    grouped = {}
+    for link in links:
+        key = (link["segment"], link["layer"], link["width_or_cuts"])
+        grouped.setdefault(key, []).append(link)
+    rows = []
+    for (segment, layer, size), members in grouped.items():
+        current = max(float(member["current_ma"]) for member in members)
+        rating = min(float(member["rating_ma"]) for member in members)
+        rows.append([segment, layer, size, str(len(members)), number(current), number(rating)])
+    ratings = grid(["Segment", "Layer or cuts", "Width or cuts each", "Count", "Current each (mA)",
+                    "Rating each (mA)"], rows)
+    return banner("supply.rst", label) + drops + "\n" + ratings
+
+
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 5:
         print(__doc__, file=sys.stderr)
         return 2
-    run, core, label, out = Path(argv[0]), Path(argv[1]), argv[2], Path(argv[3])
+    run, core, table, label, out = Path(argv[0]), Path(argv[1]), Path(argv[2]), argv[3], Path(argv[4])
     try:
         tables = {"characteristics.rst": characteristics(run, core, label),
                   "controller.rst": controller(run, label),
-                  "budget.rst": budget(run, label)}
+                  "budget.rst": budget(run, label),
+                  "supply.rst": supply(core, table, label)}
     except (DatasheetError, model.ModelError, OSError, ValueError) as exc:
         print(f"datasheet: {exc}", file=sys.stderr)
         return 1

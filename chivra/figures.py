@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
 # chivra/figures.py : table of every bench figure at every corner
 # ----------------------------------------------------------------------------
-"""Usage: python3 -m chivra.figures [RUNDIR]
+"""Usage: python3 -m chivra.figures [RUNDIR [COREDIR]]
 
-Prints, as a Markdown table, the figures that each bench printed at each
-corner of a sign-off run (default build/signoff/chivra/spec). A bench or
-corner whose figures are missing is printed as missing and exits non-zero.
+Prints, as Markdown tables, the figures that each bench printed at each
+corner of a sign-off run of the whole circuit (default
+build/signoff/chivra/spec) and of the core extracted with resistance (default
+build/signoff/chivra_core/spec). A bench or corner whose figures are missing
+is printed as missing and exits non-zero.
 """
 import re
 import sys
@@ -14,8 +16,14 @@ from pathlib import Path
 from chivra import kit
 
 CORNERS = list(kit.corners())
-BENCHES = ["sparam", "noise", "loop", "p1db", "power", "pd", "wake", "startup", "burst", "model"]
+BENCHES = ["sparam", "noise", "loop", "p1db", "power", "pd", "wake", "startup", "burst", "burst_50m", "model"]
 ONE_RUN = ["logic", "flow"]
+
+# benches whose rows name fewer corners
+SOME_CORNERS = {"burst_50m": ["ss_hot"], "core_noise": ["ss_hot"]}
+
+CORE_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot"]
+CORE_BENCHES = ["core", "core_noise"]
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -33,25 +41,29 @@ def read(folder):
     return None
 
 
-def main(argv):
-    root = Path(argv[0]) if argv else Path("build/signoff/chivra/spec")
+def table(root, corners, benches):
+    """Prints one table; returns the count of missing figures."""
     missing = 0
-    print("| bench | figure | " + " | ".join(CORNERS) + " |")
-    print("|---|---|" + "---|" * len(CORNERS))
-    for bench in BENCHES:
-        tables = {corner: read(root / bench / corner) for corner in CORNERS}
+    print("| bench | figure | " + " | ".join(corners) + " |")
+    print("|---|---|" + "---|" * len(corners))
+    for bench in benches:
+        ran = SOME_CORNERS.get(bench, corners)
+        tables = {corner: read(root / bench / corner) for corner in ran}
         names = []
-        for table in tables.values():
-            for name in table or {}:
+        for found in tables.values():
+            for name in found or {}:
                 if name not in names:
                     names.append(name)
         if not names:
-            print(f"| {bench} | missing | " + " | ".join("-" for _ in CORNERS) + " |")
+            print(f"| {bench} | missing | " + " | ".join("-" for _ in corners) + " |")
             missing += 1
             continue
         for name in names:
             cells = []
-            for corner in CORNERS:
+            for corner in corners:
+                if corner not in ran:
+                    cells.append("-")
+                    continue
                 value = (tables[corner] or {}).get(name)
                 if value is None:
                     missing += 1
@@ -59,17 +71,27 @@ def main(argv):
                 else:
                     cells.append(f"{float(value):.4g}")
             print(f"| {bench} | {name} | " + " | ".join(cells) + " |")
+    return missing
+
+
+def main(argv):
+    root = Path(argv[0]) if argv else Path("build/signoff/chivra/spec")
+    core = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/chivra_core/spec")
+    missing = table(root, CORNERS, BENCHES)
 
     # benches that no corner bears on run once, in the tt folder
     for bench in ONE_RUN:
-        table = read(root / bench / CORNERS[0])
-        if not table:
+        found = read(root / bench / CORNERS[0])
+        if not found:
             print(f"| {bench} | missing | " + " | ".join("-" for _ in CORNERS) + " |")
             missing += 1
             continue
-        for name, value in table.items():
+        for name, value in found.items():
             cells = [f"{float(value):.4g}"] + ["-"] * (len(CORNERS) - 1)
             print(f"| {bench} | {name} | " + " | ".join(cells) + " |")
+
+    print()
+    missing += table(core, CORE_CORNERS, CORE_BENCHES)
     return 1 if missing else 0
 
 

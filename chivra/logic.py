@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 """Usage: python3 -m chivra.logic [FOLDER]
 
-Lints the duty-cycle controller, runs its testbench and its reset test in
-Icarus, working in FOLDER (default $SIGNOFF_DIR, else build/logic), and prints
-failures, checks and unknown_outputs as "name = number". Exits non-zero,
-printing no figure, when a tool fails, times out or leaves no single summary.
+Lints the duty-cycle controller, runs its testbench once at each specified
+clock and its reset test in Icarus, working in FOLDER (default $SIGNOFF_DIR,
+else build/logic), and prints failures and checks (added over the clocks) and
+unknown_outputs as "name = number". Exits non-zero, printing no figure, when a
+tool fails, times out or leaves no single summary.
 """
 import os
 import re
@@ -18,6 +19,15 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "chivra_duty.sv"
 TESTBENCH = ROOT / "rtl" / "tb" / "chivra_duty_tb.sv"
 RESET_TEST = ROOT / "rtl" / "tb" / "chivra_duty_reset_tb.sv"
+
+# Clocks for which the controller is specified, each with its period and the
+# least lead in cycles that the datasheet gives there: the least lead is
+# 383.35 ns (the worst extracted wake-up, 348.5 ns, with 10% to spare), so
+# 13 cycles at 32 MHz (in use) and 20 cycles at 50 MHz (signed off).
+CLOCKS = {
+    "32mhz": {"CLK_PERIOD_PS": 31_250, "LEAD_CYCLES": 13},
+    "50mhz": {"CLK_PERIOD_PS": 20_000, "LEAD_CYCLES": 20},
+}
 
 # wall-clock bounds; each testbench also stops itself after a cycle count
 LINT_SECONDS     = 60
@@ -59,9 +69,15 @@ def lint(folder):
         raise LogicError(f"Verilator warns on {RTL.name}, see {folder / 'lint.log'}")
 
 
-def simulate(testbench, folder, name):
+def overrides(module, parameters):
+    """Icarus options that set the top module's parameters."""
+    return [f"-P{module}.{key}={value}" for key, value in (parameters or {}).items()]
+
+
+def simulate(testbench, folder, name, parameters=None):
     image = folder / f"{name}.vvp"
-    output = run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RTL), str(testbench)],
+    output = run(["iverilog", "-g2012", "-Wall", *overrides(testbench.stem, parameters),
+                  "-o", str(image), str(RTL), str(testbench)],
                  folder, f"{name}_compile", COMPILE_SECONDS)
     if re.search(r"warning|sorry", output, re.IGNORECASE):
         raise LogicError(f"Icarus warns on {testbench.name}, see {folder / (name + '_compile.log')}")
@@ -92,16 +108,24 @@ def mismatches(output):
 # ----------------------------------------------------------------------------
 # main
 # ----------------------------------------------------------------------------
+def bench_name(clock):
+    return f"duty_tb_{clock}"
+
+
 def figures(folder):
     lint(folder)
-    bench = summary(simulate(TESTBENCH, folder, "duty_tb"), ("failures", "checks"))
+    failures = checks = 0
+    for clock, parameters in CLOCKS.items():
+        bench = summary(simulate(TESTBENCH, folder, bench_name(clock), parameters),
+                        ("failures", "checks"))
+        if bench["checks"] == 0:
+            raise LogicError(f"the testbench made no check at {clock}")
+        failures += bench["failures"]
+        checks += bench["checks"]
     reset = summary(simulate(RESET_TEST, folder, "duty_reset_tb"), ("unknown_outputs", "samples"))
-    if bench["checks"] == 0:
-        raise LogicError("the testbench made no check")
     if reset["samples"] == 0:
         raise LogicError("the reset test took no sample")
-    return {"failures": bench["failures"], "checks": bench["checks"],
-            "unknown_outputs": reset["unknown_outputs"]}
+    return {"failures": failures, "checks": checks, "unknown_outputs": reset["unknown_outputs"]}
 
 
 def main(argv):
@@ -121,9 +145,10 @@ def main(argv):
         return 1
 
     if result["failures"]:
-        log = (folder / "duty_tb.log").read_text()
-        for line in mismatches(log)[:MISMATCHES_SHOWN]:
-            print(f"logic: {line}", file=sys.stderr)
+        for clock in CLOCKS:
+            log = (folder / f"{bench_name(clock)}.log").read_text()
+            for line in mismatches(log)[:MISMATCHES_SHOWN]:
+                print(f"logic: {clock}: {line}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value}")
     return 0

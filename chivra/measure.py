@@ -56,11 +56,15 @@ def noise_figure_db(input_noise, source_resistance=50.0, temperature=T0):
     return 10 * np.log10(1 + density ** 2 / source)
 
 
-def band(frequency, values, low, high):
+def band(frequency, values, low, high, ends=False):
+    """Values from low to high. With ends, the sweep must hold both ends exactly."""
     frequency = np.asarray(frequency, dtype=float)
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
     if not np.any(inside):
         raise MeasureError(f"no points between {low:g} and {high:g} Hz")
+    if ends and not (np.any(np.isclose(frequency[inside], low, rtol=1e-9, atol=0))
+                     and np.any(np.isclose(frequency[inside], high, rtol=1e-9, atol=0))):
+        raise MeasureError(f"the sweep misses an end of {low:g} to {high:g} Hz")
     return np.asarray(values)[inside]
 
 

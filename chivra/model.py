@@ -226,6 +226,8 @@ def fit_zpk(freq, values, zeros, poles, iterations=10):
 class Block:
     """One block at one corner, with RF fields at 1 GHz and its wake and supply figures.
 
+    delay_ns and tau_ns shape the block's gain as it wakes, current_delay_ns
+    and current_tau_ns its supply current: the two rise at different times.
     The bias block carries None in every RF field.
     """
 
@@ -242,6 +244,8 @@ class Block:
     a3: float | None = None
     tau_ns: float
     delay_ns: float
+    current_tau_ns: float
+    current_delay_ns: float
     i_active_ma: float
     i_pd_ua: float
     vdd: float
@@ -262,7 +266,8 @@ class Block:
             value = getattr(self, key)
             if value is not None:
                 setattr(self, key, finite_real(value, f"{self.name}.{key}"))
-        for key in ("tau_ns", "delay_ns", "i_active_ma", "i_pd_ua", "vdd"):
+        for key in ("tau_ns", "delay_ns", "current_tau_ns", "current_delay_ns", "i_active_ma", "i_pd_ua",
+                    "vdd"):
             value = finite_real(getattr(self, key), f"{self.name}.{key}")
             if value < 0:
                 raise ModelError(f"{self.name}.{key} must not be negative")
@@ -590,27 +595,42 @@ def rise(time, delay, tau):
 
 
 def block_current(block, time):
-    """i = i_pd + (i_active - i_pd) rise(t), in A, with t from the EN edge."""
+    """i = i_pd + (i_active - i_pd) rise(t), in A, with t from the EN edge and the current's constants."""
     pd = block.i_pd_ua * 1e-6
     active = block.i_active_ma * 1e-3
-    return pd + (active - pd) * rise(time, block.delay_ns * 1e-9, block.tau_ns * 1e-9)
+    return pd + (active - pd) * rise(time, block.current_delay_ns * 1e-9, block.current_tau_ns * 1e-9)
 
 
-def excess_charge(block, duration):
-    """Q = (i_active - i_pd) [(T - d) - tau (1 - exp(-(T - d)/tau))] for T > d, in C."""
-    delay, tau = block.delay_ns * 1e-9, block.tau_ns * 1e-9
+def rise_integral(delay, tau, duration):
+    """Integral of rise(t) from 0 to T: (T - d) - tau (1 - exp(-(T - d)/tau)) for T > d, else 0, in s."""
     span = duration - delay
     if span <= 0:
         return 0.0
-    settling = tau * -math.expm1(-span / tau) if tau > 0 else 0.0
-    return (block.i_active_ma * 1e-3 - block.i_pd_ua * 1e-6) * (span - settling)
+    return span - (tau * -math.expm1(-span / tau) if tau > 0 else 0.0)
+
+
+def excess_charge(block, duration):
+    """Q = (i_active - i_pd) rise_integral(T) over the first T after EN, by the current's constants, in C."""
+    return ((block.i_active_ma * 1e-3 - block.i_pd_ua * 1e-6)
+            * rise_integral(block.current_delay_ns * 1e-9, block.current_tau_ns * 1e-9, duration))
+
+
+def wake_energy(blocks, duration, vdd=None):
+    """Supply energy above the sleep level over the first T after EN, summed over the blocks given, in J."""
+    blocks = list(blocks.values()) if isinstance(blocks, dict) else list(blocks)
+    if not blocks:
+        raise ModelError("wake energy needs at least one block")
+    if not duration > 0:
+        raise ModelError("wake energy needs a positive window")
+    return supply_voltage(blocks, vdd) * sum(excess_charge(block, duration) for block in blocks)
 
 
 def wake_envelope(blocks, time):
     """Envelope over its settled value: prod over the RF blocks of rise(t).
 
-    Each RF block's constants were taken from its own gain in place, which
-    already waits on the bias block, so the bias block adds no factor here.
+    Each RF block's constants were taken from its own gain in its block
+    bench, beside the bias cell, so they already wait on the bias block and
+    the bias block adds no factor here.
     """
     value = np.ones(np.shape(time))
     for block in blocks:
@@ -648,7 +668,11 @@ def supply_voltage(blocks, vdd):
     return blocks[0].vdd
 
 
-def burst_record(blocks, period_s=100e-6, duty=0.01, bursts=100, step_s=2e-9, lead_s=375e-9, vdd=None):
+# the controller's least lead at its 32 MHz clock, 13 cycles
+LEAD_S = 406.25e-9
+
+
+def burst_record(blocks, period_s=100e-6, duty=0.01, bursts=100, step_s=2e-9, lead_s=LEAD_S, vdd=None):
     """Burst record of EN held high for duty * period in each period.
 
     Every burst is alike, so one awake window is computed on the step grid
@@ -688,8 +712,8 @@ def burst_record(blocks, period_s=100e-6, duty=0.01, bursts=100, step_s=2e-9, le
     enable = np.append(np.tile(burst_enable, bursts), False)
 
     # figures
-    energy = supply * sum(excess_charge(block, on_time) for block in chain)
-    lead_energy = supply * sum(excess_charge(block, lead_s) for block in chain)
+    energy = wake_energy(chain, on_time, supply)
+    lead_energy = wake_energy(chain, lead_s, supply) if lead_s > 0 else 0.0
     settle = wake_time(chain)
     if settle > on_time:
         raise ModelError(f"envelope settles {settle * 1e9:.1f} ns after EN, past the awake window")

@@ -121,7 +121,7 @@ def burst(blocks, out):
         axes.step(record.time_s[keep] * 1e9, record.current_a[keep] * record.vdd * 1e3, where="post",
                   color=COLOURS[corner],
                   label=f"{corner}: {record.average_power_w * 1e6:.0f} uW over 100 bursts")
-    axes.axvline(375, color="grey", linewidth=0.8)
+    axes.axvline(model.LEAD_S * 1e9, color="grey", linewidth=0.8)
     save(fig, axes, out / "burst.png")
 
 

@@ -39,21 +39,29 @@ the RF stages only through the bias block.
 2. Pins
 =======
 
-The following table lists the pins of the core cell ``chivra``.
+The following table lists the pins of the core cell ``chivra``, with the
+layer and place of each pin in its LEF abstract (``views/chivra.lef``).
 
-======== ========= ===========================================================
-Pin      Type      Function
-======== ========= ===========================================================
-RFIN     RF in     50 ohm input, AC coupled on chip by an 80 pF MIM capacitor
-RFOUT    RF out    follower output, DC at 0.66 V at tt, for a DC block into
-                   50 ohm
-EN       digital   high wakes the amplifier, low powers it down
-VDD      supply    1.62 to 1.98 V
-VSS      ground    ground and substrate
-======== ========= ===========================================================
+======== ========= ====== ===================================================
+Pin      Type      Layer  Function and place
+======== ========= ====== ===================================================
+RFIN     RF in     met3   50 ohm input, AC coupled on chip by an 80 pF MIM
+                          capacitor; top edge, left
+RFOUT    RF out    met3   follower output, DC at 0.66 V at tt, for a DC block
+                          into 50 ohm; right edge
+EN       digital   met3   high wakes the amplifier, low powers it down; top
+                          edge
+VDD      supply    met5   1.62 to 1.98 V; band 8.4 um wide along the bottom
+                          edge, the whole width of the core
+VSS      ground    met5   ground and substrate; band 5.2 um wide above the
+                          VDD band, the whole width of the core
+======== ========= ====== ===================================================
 
 EN is specified from a source of 500 ohm with 1 ns edges. In use it is
 driven by ``lna_en`` of ``chivra_duty``, whose pins are listed in section 7.
+A chip's met4 straps can land on the VDD and VSS bands anywhere along them.
+The LEF is written from the built GDS by Magic (``views/lef.py``), with
+obstruction over the rest of the core on every layer up to met5.
 
 3. Operating conditions
 =======================
@@ -85,28 +93,37 @@ the five corners and its value at tt. Its source is one of these:
 * extracted: every leaf drawn, extracted for capacitance only (fingers
   merged) and wired by the top's schematic, in ``signoff run
   signoff/chivra.toml``
-* extracted core: the whole core extracted from its layout, in ``signoff run
+* extracted core, RC: the whole core extracted from its layout with
+  resistance, at tt, ss_hot, ss_cold and ff_hot, in ``signoff run
   signoff/chivra_core.toml``
 * model: the cascaded block model, whose parameters come from block benches
   on the extracted leaves at the same corner in the same run
 
-Every figure comes from two runs of 2026-12-20: ``signoff run
+Every figure comes from two runs of 2026-12-21: ``signoff run
 signoff/chivra.toml --release`` for the whole circuit and the model, and
-``signoff run signoff/chivra_core.toml`` for the whole core. The tables are
+``signoff run signoff/chivra_core.toml`` for the whole core. Every band is
+swept in 25 MHz steps with both of its ends. The tables are
 generated from them by ``make datasheet``. The limit is the specification's,
 where it sets one.
 
 .. include:: datasheet/characteristics.rst
 
-The noise figure misses its limit at ss_hot (5.31 dB) and ff_hot (5.03 dB),
-at 1.5 GHz, and stays open. Stage 1's input device sets it with the 1.3 pF
-that the input node carries, and the active power row at tt bounds the
-current that could lower it.
+The noise figure misses its limit at ss_hot (5.32 dB) and ff_hot (5.03 dB),
+at 1.5 GHz, and is out of reach. Stage 1's input device sets it with the 1.3
+pF that the input node carries, and the active power row at tt bounds the
+current that could lower it. On the core extracted with resistance it reads
+6.66 dB at ss_hot, and S11 at ss_cold reads -7.99 dB, because the resistance
+of the gate access of M1 and M2 and of the devices' own contacts is not seen
+by capacitance-only extraction.
 
-The model's wake-up time is 20 to 30 ns longer than the extracted one,
-because its wake constants are fitted to each block's gain at 250 MHz,
-where stage 1 settles later than at 1 GHz. It is used for the burst records
-only.
+The model's wake-up time is 19 to 32 ns longer than the extracted one,
+because each block's wake constants are fitted to its gain at 250 MHz in its
+own wake bench, where stage 1 settles later than at 1 GHz. It is used for
+the burst records only. The supply energy of one wake comes from each
+block's supply current in the same benches and agrees with the whole
+circuit's over 800 ns after EN within 0.2% at every corner. It includes the
+charge of the 1 nF output block from its power-down state, which the output
+node may keep between bursts in a real train.
 
 5. Typical curves
 =================
@@ -136,7 +153,7 @@ block files of the run named in section 4, at the five corners.
 
    Supply power through one burst at a 1% duty cycle (1 us awake in a 100 us
    period) from the model, with the average over 100 bursts in the legend.
-   The line at 375 ns marks the end of the controller's least lead.
+   The line at 406 ns marks the end of the controller's least lead at 32 MHz.
 
 6. Block budget
 ===============
@@ -161,9 +178,11 @@ third-order intercept, referred to the available power at RFIN.
 ``chivra_duty`` raises ``lna_en`` at the start of each period, raises
 ``rx_valid`` a lead of L cycles later, holds it for a window of W cycles and
 then drops both until the period of P cycles ends. The settings are sampled
-only at the start of a period. A lead below 12 cycles is raised to 12, which
-covers the worst wake-up of section 4 at the 32 MHz clock, and a period
-shorter than L + W + 1 is raised to that. Its full behaviour and timing are
+only at the start of a period. The least lead is a time, 383.35 ns (the
+worst extracted wake-up of section 4, 348.5 ns, with 10% to spare), taken in
+cycles of the controller's own clock: a lead below 13 cycles at 32 MHz or 20
+cycles at 50 MHz is raised to that. A period shorter than L + W + 1 is
+raised to that. Its full behaviour and timing are
 given in the controller's own datasheet (Chivra duty-cycle controller,
 sections 2 and 3).
 
@@ -183,9 +202,11 @@ rx_valid    1      out    high while the LNA is settled and listening
 =========== ====== ====== ===================================================
 
 In the burst bench the controller runs in Icarus under ngspice's d_cosim with
-period 40, window 16 and lead 12 on a 32 MHz clock, and drives EN through 500
+lead 12 on a 32 MHz clock, raised to 13 cycles, and drives EN through 500
 ohm with 1 ns edges. The tone gain in its rx_valid window is the burst figure
-of section 4.
+of section 4. A second burst bench runs it at 50 MHz at ss_hot, where the
+wake-up is longest, with its lead raised to 20 cycles (400 ns): the tone
+gain in its window is 14.77 dB.
 
 The following table gives the controller's figures from the same sign-off run:
 its self-checking testbench and reset test in Icarus, and the stock
@@ -193,12 +214,39 @@ OpenROAD flow on sky130hd at 50 MHz with a 5% derate (``flow/run.sh``).
 
 .. include:: datasheet/controller.rst
 
-8. Layout and area
+8. Supply network
+=================
+
+VDD and VSS are met5 bands along the bottom edge, under stage 1's device row
+and never over the input capacitor array, whose top plate is G1. Via stacks
+land every 5 um on src1's source band and on M1's source band where it meets
+the VSS rail. The bias block, which holds the VP1 replica of src1, is fed
+from the same tap over src1 by a met5 line of its own and a met4 column to
+its rail at the replica, so the replica's source follows src1's. Met4
+columns over the buffer carry VDD to a met5 strap over the right-hand blocks
+and VSS from the buffer's rail to the band, which widens over them. Every
+strap and via stack is sized for the ff_hot current against the DC ratings
+of the kit's technology LEF at Tj = 90 C.
+
+The first table gives the worst drop at ff_hot from the VDD pin to each
+block's rail (read at its well ties, or at R_L2's head for stage 2), to its
+devices' terminals, which adds the drop in their own contacts, and the rise
+of each block's devices above the VSS pin. The simulation attaches its
+source at the pin labels over the channel between stage 1 and the
+right-hand blocks. The second table lists every strap and via stack with its
+current at ff_hot and its rating. Both come from the core extracted with
+resistance (``signoff run signoff/chivra_core.toml``, ``core`` bench at
+ff_hot) and the layout script.
+
+.. include:: datasheet/supply.rst
+
+9. Layout and area
 ==================
 
 The core is drawn by one gdstk script (``layout/chivra_layout.py``). Every
 leaf passes Magic DRC and netgen LVS in its own configuration, and the whole
-core is extracted and simulated in ``signoff/chivra_core.toml``. The following
+core is extracted with resistance and simulated in
+``signoff/chivra_core.toml``, where its LEF passes the lef check. The following
 table gives the drawn areas from that run.
 
 ============== ============== ================================================
@@ -219,11 +267,13 @@ section 7.
 
    Core layout from the built GDS.
 
-9. Open items
-=============
+10. Open items
+==============
 
-The noise figure row at ss_hot and ff_hot, the stretch rows (noise figure 3.5
-dB at tt, S11 -10 dB at every corner, active power 25 mW at every corner) and
-four crossings of the specification's ranges outside the sign-off corners stay
-open. Each is listed with its best figure and reason in the sign-off's pending
+The noise figure row at ss_hot and ff_hot (out of reach), S11 at ss_cold on
+the core extracted with resistance (0.01 dB short), the stretch rows (noise
+figure 3.5 dB at tt, S11 -10 dB at every corner, active power 25 mW at every
+corner, noise figure on the core extracted with resistance), four crossings
+of the specification's ranges outside the sign-off corners, the Verilog,
+Liberty and Touchstone views and the listen mode stay open. Each is listed with its best figure and reason in the sign-off's pending
 list, which CI prints.

@@ -12,13 +12,20 @@ Chivra design review
 The plan was reviewed before any design work by readers who had only the
 specification and the plan, and each change to the architecture was reviewed
 the same way by one reader before its design work: revision 1 (findings 19 to
-23) and revision 2 (findings 24 to 31). Each finding below is a failing case
+23) and revision 2 (findings 24 to 31). Findings 32 to 35 came from a review
+of the drawn core, made by reading its netlists, layout script, benches and
+waveforms and by runs with one change each on copies, and findings 36 to 40
+from the review of the supply network, the delivered views and the listen
+mode by one reader given only the specification, the plan and the measured
+figures. Each finding below is a failing case
 that the reader worked by hand. The table gives its severity (A blocks a row,
 B risks a row, C minor), the fix taken into the plan, the test or run that
 covers it, and what that run gave.
 
-Unless a line says otherwise, the figures come from the run of 2026-12-20 of
-``signoff run signoff/chivra.toml`` on the extracted leaves (every leaf drawn,
+Unless a line says otherwise, findings 1 to 31 quote the run of 2026-12-20 of
+``signoff run signoff/chivra.toml`` and findings 32 to 40 the release run of
+2026-12-21 (``signoff run signoff/chivra.toml --release``) and ``signoff run
+signoff/chivra_core.toml`` of the same day, on the extracted leaves (every leaf drawn,
 extracted for capacitance and simulated with its fingers merged), printed per
 corner by ``python3 -m chivra.figures``. Device margins come from the review
 bench on the schematic (``make review``, section 3), because device probes
@@ -295,6 +302,94 @@ The following table lists the findings.
        the zero-current state also holds the VP1 loop at zero.
      - pd bench at ff_hot; startup bench, case b.
      - Power-down current 20.2 nA at ff_hot. Stage 1 reaches 3.19 mA at ss_cold from the held state.
+
+   * - 32
+     - The core's VDD reaches stage 2, the follower and the bias over one 2 um met1/met2 rail of about
+       17 ohm. With that resistance in the top, active power at tt is 25.78 mW, S21 at ss_hot falls by
+       1.15 dB and src1 leaves saturation, because src1 taps the rail near the pin and its VP1 replica
+       at the far end. Capacitance-only extraction shows none of it.
+     - A
+     - Supply network on met5: VDD, a feed for the bias block and VSS as bands under stage 1's device
+       row, a VDD strap and a widened VSS band over the right-hand blocks, met4 columns and via stacks
+       to every block's rails. src1's source and the bias block, which holds the VP1 replica, take one
+       tap over src1. The core is extracted with resistance in its own configuration.
+     - ``signoff/chivra_core.toml`` (parasitics rc): power at tt, S21 and S11 over the band at ss_cold,
+       ss_hot and ff_hot, S21 at 1 GHz, drops printed at every corner.
+     - Power at tt 24.61 mW. S21 least 12.06 dB (ff_hot). S11 -7.99 dB at ss_cold, 0.01 dB
+       short (pending). At ff_hot the drop from the VDD pin to the blocks' rails is 3.3 to 6.2 mV and
+       src1's source sits 1.3 mV from its replica's.
+   * - 33
+     - The model turns each block's supply current on with its gain's delay, but the currents rise
+       earlier, so the 1% duty average power is low by 6 to 23% (187 against about 217 uW at tt). The
+       wake constants come from the whole circuit's wake run, not from block benches.
+     - A
+     - Each block's gain wake and supply current come from its own wake bench, beside the bias cell
+       and its real neighbours, and the current's delay and time constant are fitted to keep its
+       charge over the window.
+     - model bench: energy per wake from the model against the whole circuit's integrated supply
+       current over 800 ns after EN (row ``model_wake_energy``, at most 5%).
+     - Error 0.087% at tt and 0.17% at worst (ff_hot); 16.78 against 16.77 nJ at tt. Average power at
+       1% duty 217.3 uW at tt (model).
+   * - 34
+     - The noise row at ss_hot: 4.75 dB on the schematic, 5.31 dB on the extracted leaves, and raising
+       the hot-corner currents costs src1's saturation, input P1dB and the power row at tt.
+     - A
+     - None within the specification's input capacitor, power row and 1.62 V supply: the row is out of
+       reach and names three records in the design notes. Work must not raise it.
+     - noise on the extracted leaves at every corner; the hot-current runs of record 3 on copies.
+     - 5.32 dB at ss_hot and 5.03 dB at ff_hot (the band's 1.5 GHz end, now swept exactly, adds
+       0.004 dB). src1 30% wider: 5.13 dB at ss_hot, input P1dB -20.31 dBm at ss_cold, 26.54 mW at tt;
+       0.023 to 0.024 dB per percent of stage 1 current. Printed as unmet.
+   * - 35
+     - The least lead of 12 cycles is 375 ns at 32 MHz but 240 ns at the 50 MHz of the sign-off, so
+       rx_valid can rise before the LNA settles at ss_hot (348.5 ns).
+     - A
+     - The least lead is a time, 383.35 ns (the worst extracted wake-up with 10% to spare), taken in
+       cycles of each clock: 13 at 32 MHz, 20 at 50 MHz.
+     - logic testbench at both clocks; burst at 50 MHz at ss_hot (row ``function_50mhz``).
+     - 0 failed of 2,323,050 checks over both clocks. At 50 MHz and ss_hot rx_valid opens 400 ns after
+       EN with 14.77 dB of tone gain. The worst wake-up stays 348.5 ns (ss_hot).
+   * - 36
+     - Listen mode at -20 dBm: stage 1 drives stage 2 as hard as in the normal mode, so the listen
+       input P1dB is about -22.5 dBm at tt and -23.5 dBm at ss_cold.
+     - A
+     - Listen P1dB target -24 dBm; the mode is for weak signals.
+     - p1db in listen mode at tt and ss_cold.
+     - Not run: the listen mode is not built yet (pending).
+   * - 37
+     - Supply metal over the Cin array adds 68 to 115 aF/um2 on G1; a strap across it takes S11 at
+       ss_cold past -8 dB, and the rows on power and S21 would not show it.
+     - A
+     - No supply metal over the array; the bands stop 1.28 um below its plates. The core's
+       configuration holds S11 at three corners and prints the noise figure at ss_hot.
+     - ``signoff/chivra_core.toml``: S11 over the band at ss_cold, ss_hot and ff_hot.
+     - S11 -7.99 dB at ss_cold, -8.19 dB at ss_hot. The remaining loss against the leaves comes
+       from M2's gate access and the devices' contacts, not from metal over the array (design note on
+       the core extracted with resistance). Noise figure at ss_hot 6.66 dB on this core (stretch).
+   * - 38
+     - Listen S21 at ff_hot has no corner margin against a 9 dB target.
+     - B
+     - Target 8.5 dB; stage 2 may run nearer 60% within 18 mW.
+     - sparam in listen mode at every corner.
+     - Not run: the listen mode is not built yet (pending).
+   * - 39
+     - CI time: listen rows and the RC core add about 80 CPU minutes against 81, about 37 minutes on 8
+       cores.
+     - B
+     - Long listen transients at tt and the limiting corner only; RC power from a converged operating
+       point.
+     - CI wall time recorded in the README.
+     - CI_TIME with the RC core and without the listen mode; the core's configuration runs beside the
+       others because its extraction takes about 12 minutes on one core.
+   * - 40
+     - The views leave out LP, and no check of an analog configuration reads the Liberty or the
+       Verilog.
+     - C
+     - LP in every view; LEF and Liberty committed and held by ``[[rebuilt]]``; a test compares each
+       view's pins with the top's ports.
+     - rebuilt check of the core's configuration; ``tests/test_views.py``.
+     - The LEF (five pins, supply pins on met5) passes the lef and rebuilt checks and its pin test. LP,
+       the Liberty and the Verilog views wait for the listen mode and are pending.
 
 3. Device margins
 =================

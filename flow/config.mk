@@ -12,6 +12,10 @@ export PLATFORM      = sky130hd
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/chivra_duty.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 
+# The controller is synthesised for the 50 MHz clock of constraint.sdc, so that
+# its least lead, 383.35 ns, comes to 20 cycles (run.sh checks the two agree).
+export VERILOG_TOP_PARAMS = CLK_PERIOD_PS 20000
+
 # ----------------------------------------------------------------------------
 # corners
 # ----------------------------------------------------------------------------

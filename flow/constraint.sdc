@@ -6,6 +6,7 @@ current_design chivra_duty
 # ----------------------------------------------------------------------------
 # clock
 # ----------------------------------------------------------------------------
+# 50 MHz, as CLK_PERIOD_PS in config.mk sets the controller's least lead
 set period      20.0
 set input_max   [expr {0.20 * $period}]
 set input_min   [expr {0.05 * $period}]

@@ -21,6 +21,13 @@ fail() {
 [[ -n "${FLOW_HOME:-}" && -f "$FLOW_HOME/Makefile" ]] || fail "FLOW_HOME does not hold ORFS"
 [[ -n "${PDK_ROOT:-}" && -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib" ]] || fail "PDK_ROOT does not hold sky130A"
 [[ -f "$here/../rtl/chivra_duty.sv" ]] || fail "rtl/chivra_duty.sv is missing"
+
+# The controller's least lead in cycles follows its clock period, so the
+# period that it is synthesised for must be the one that it is timed at.
+sdc_ps="$(sed -n 's/^set period *\([0-9.]*\).*$/\1/p' "$here/constraint.sdc" | awk '{ printf "%d", $1 * 1000 + 0.5 }')"
+top_ps="$(sed -n 's/^export VERILOG_TOP_PARAMS *= *CLK_PERIOD_PS *\([0-9]*\) *$/\1/p' "$here/config.mk")"
+[[ -n "$sdc_ps" && -n "$top_ps" ]] || fail "no clock period in constraint.sdc or no CLK_PERIOD_PS in config.mk"
+[[ "$sdc_ps" == "$top_ps" ]] || fail "constraint.sdc times a $sdc_ps ps clock but config.mk sets CLK_PERIOD_PS $top_ps"
 openroad="${OPENROAD_EXE:-$FLOW_HOME/../tools/install/OpenROAD/bin/openroad}"
 [[ -x "$openroad" ]] || openroad="$(command -v openroad)" || fail "openroad is not installed"
 

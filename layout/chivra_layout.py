@@ -6,6 +6,7 @@
 Writes OUTDIR/CELL.gds for each drawn cell (default: build/gds, every cell).
 The top cell's file, chivra.gds, holds the four blocks too.
 """
+import csv
 import math
 import sys
 from pathlib import Path
@@ -19,7 +20,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "polyres": (66, 13), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "rpm": (86, 20),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "rpm": (86, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
 }
 TEXT = 5
@@ -31,13 +33,18 @@ CUTS = {
     "via1": (0.15, 0.17, 0.085),
     "via2": (0.20, 0.20, 0.085),
     "via3": (0.20, 0.20, 0.09),
+    "via4": (0.80, 0.80, 0.31),
 }
 CUT_HALF = {name: size / 2 for name, (size, space, enclosure) in CUTS.items()}
-STACK = ["li1", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
+STACK = ["li1", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
 
 # electromigration limits at Tj 90 C (kit technology LEF)
-J_MA_PER_UM = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8}
-I_VIA1_MA   = 0.29
+J_MA_PER_UM = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8, "met5": 10.17}
+I_VIA_MA    = {"via1": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49}
+I_VIA1_MA   = I_VIA_MA["via1"]
+
+# points inside the leaves that the core's supply network lands on
+ANCHORS = {}
 
 # transistor columns, guard ring and gaps
 SD_WIDTH    = 0.33
@@ -494,6 +501,7 @@ def chivra_stage1():
     # M1 is flipped so that its gate pads face Cin and its source faces the VSS rail.
     # M2 shares M1's ring side, and X1 runs straight across it.
     src1 = mosfet(cell, src1_x, row, "pfet", src1_w, src1_l, src1_nf, current_ma)
+    ANCHORS["src1_source"] = src1["source"]
     m1 = mosfet(cell, m1_x, row, "nfet", m1_w, m1_l, m1_nf, current_ma, flip=True)
     m2 = mosfet(cell, m2_x, row, "nfet", m2_w, m2_l, m2_nf, current_ma)
 
@@ -533,6 +541,7 @@ def chivra_stage1():
     rect(cell, "met1", m2["ring"][0], m1["ring"][3] - RING, m1["ring"][2], vss_y)
     source = m1["source"]
     rect(cell, "met2", source[0], source[1], source[2], vss_y + vss_height)
+    ANCHORS["m1_source"] = (source[0], vss_y, source[2], vss_y + vss_height)
     vias(cell, (source[0], vss_y, source[2], vss_y + vss_height), "met1", "met2")
 
     # C_D taps to VSS
@@ -586,7 +595,8 @@ def chivra_stage1():
         stack = vias(cell, (pad[0] - 0.3, rail + 0.3, pad[0] + 0.4, rail + 0.85), "met2", "met3")
         rect(cell, "met2", pad[0], stack[1], pad[2], pad[3])
         rect(cell, "met3", stack[0], level, stack[2], stack[3])
-        pins[name] = rect(cell, "met3", stack[0], level, width, level + 0.5)
+        # VCAS1 is M2's AC ground through the bias block's decap, so its line is wide.
+        pins[name] = rect(cell, "met3", stack[0], level, width, level + (2.0 if name == "VCAS1" else 0.5))
 
     # RFIN, out left
     rfin = rect(cell, "met3", 0, plate[3] - 3.0, plate[0], plate[3])
@@ -647,6 +657,7 @@ def chivra_stage2():
     # its long met1 heads, fed from one end, would add more than an ohm to it.
     for head in (rs3_s3, rs3_vss):
         vias(cell, head, "met1", "met3")
+    ANCHORS["rs3_vss"] = rs3_vss
     rect(cell, "met2", rs3_s3[0], m3["source"][1], m3["source"][0], m3["source"][3])
 
     # X3
@@ -742,6 +753,7 @@ def chivra_buffer():
         pins[name] = rect(cell, "met2", 0, pad[1], pad[2], pad[3])
     source = m5["source"]
     pins["RFOUT"] = rect(cell, "met2", source[2], source[1], right, source[3])
+    ANCHORS["m5_source"] = source
 
     # ports
     for name, box in pins.items():
@@ -912,6 +924,8 @@ def chivra_bias():
     n_pins, vss = device_row(cell, 0, n_edge, +1, "nfet", nmos, "VSS")
     p_edge = n_edge + channel
     p_pins, vdd = device_row(cell, 0, p_edge, -1, "pfet", pmos, "VDD")
+    replica = [pin for pin in p_pins if pin[0] in ("vp1_loop", "vp1_left")]
+    ANCHORS["vp1_replica"] = (min(pin[1] for pin in replica), max(pin[3] for pin in replica))
     top = vdd[3]
 
     # channel track levels
@@ -1057,6 +1071,184 @@ def chivra_bias():
 
 
 # ----------------------------------------------------------------------------
+# supply network
+# ----------------------------------------------------------------------------
+# core currents at ff_hot (power bench, extracted leaves), mA
+SUPPLY_MA = {"stage1": 7.63, "stage2": 3.41, "buffer": 5.66, "bias": 0.47}
+
+# met5 bands along the bottom edge, y from and to
+VDD_BAND  = (0.0, 8.4)
+TAP_BAND  = (10.0, 12.4)
+VSS_BAND  = (14.0, 19.2)
+COLUMN    = 3.0
+LINKS     = []
+
+
+def free(flat, layers, box, margin=0.5):
+    """True where box, grown by margin, meets no drawn shape on any of layers."""
+    x0, y0, x1, y1 = box
+    grown = gdstk.rectangle((x0 - margin, y0 - margin), (x1 + margin, y1 + margin))
+    for layer in layers:
+        if gdstk.boolean(flat.get(layer, []), grown, "and"):
+            return False
+    return True
+
+
+def tap(cell, box, lower, segment, current_ma, upper="met5"):
+    """Via stack from lower up to upper over box, recorded for the datasheet."""
+    vias(cell, box, lower, upper)
+    LINKS.append((segment, box, lower, upper, current_ma))
+
+
+def strap(segment, box, layer, current_ma):
+    """A strap's current, recorded for the datasheet; its width is the box's short side."""
+    LINKS.append((segment, box, layer, layer, current_ma))
+
+
+def cut_count(box, cut):
+    size, space, enclosure = CUTS[cut]
+    counts = [int((high - low - 2 * enclosure - size) / (size + space) + 1e-6) + 1
+              for low, high in ((box[0], box[2]), (box[1], box[3]))]
+    return counts[0] * counts[1]
+
+
+def supply_rows():
+    """Segment, layer or cuts, width or count, current and DC rating of every strap and stack."""
+    rows = []
+    for segment, box, lower, upper, current in LINKS:
+        if lower == upper:
+            width = min(box[2] - box[0], box[3] - box[1])
+            rows.append((segment, lower, f"{width:.2f} um", current, width * J_MA_PER_UM[lower]))
+            continue
+        first, last = STACK.index(lower), STACK.index(upper)
+        cuts = STACK[first + 1:last:2]
+        counts = {cut: cut_count(box, cut) for cut in cuts}
+        rating = min(count * I_VIA_MA[cut] for cut, count in counts.items())
+        rows.append((segment, f"{cuts[0]} to {cuts[-1]}" if len(cuts) > 1 else cuts[0],
+                     " ".join(f"{count}" for count in counts.values()), current, rating))
+    for segment, layer, size, current, rating in rows:
+        if current > rating:
+            raise ValueError(f"{segment}: {current:.2f} mA over its {rating:.2f} mA rating")
+    return rows
+
+
+def supply_network(cell, placed, pin, right):
+    """VDD and VSS on met5 for the ff_hot current, down to every block's rails.
+
+    src1 and the bias block, which holds src1's VP1 replica, are fed from one
+    tap over src1: the bias block has no other path to VDD, so the drop from
+    the tap to the replica is its own 0.5 mA times its feed alone.
+    """
+    flat = {}
+    for leaf, origin, flip in placed.values():
+        reference = gdstk.Reference(leaf, origin, x_reflection=flip)
+        for polygon in reference.get_polygons():
+            for name, (number, datatype) in LAYERS.items():
+                if (polygon.layer, polygon.datatype) == (number, datatype):
+                    flat.setdefault(name, []).append(polygon)
+    for polygon in cell.polygons:
+        for name, (number, datatype) in LAYERS.items():
+            if (polygon.layer, polygon.datatype) == (number, datatype):
+                flat.setdefault(name, []).append(polygon)
+    between = ["met2", "met3", "met4"]
+
+    # bands along the bottom
+    vdd = rect(cell, "met5", 0, VDD_BAND[0], right, VDD_BAND[1])
+    vss = rect(cell, "met5", 0, VSS_BAND[0], right, VSS_BAND[1])
+
+    # src1 from above its source band
+    source = ANCHORS["src1_source"]
+    width = 2.2
+    count = int((source[2] - source[0] - width) / 5.0) + 1
+    pitch = (source[2] - source[0] - width) / (count - 1)
+    for k in range(count):
+        x = floor_grid(source[0] + k * pitch)
+        tap(cell, (x, source[1] + 0.1, x + width, VDD_BAND[1] - 0.4), "met2", "src1 source", SUPPLY_MA["stage1"] / count)
+
+    # bias feed from the src1 tap
+    centre = floor_grid((source[0] + source[2]) / 2)
+    replica = ANCHORS["vp1_replica"]
+    bias = placed["bias"][1][0]
+    column = floor_grid(bias + (replica[0] + replica[1] - COLUMN) / 2)
+    rect(cell, "met5", centre - 1.0, VDD_BAND[1] - 0.5, centre + 1.0, TAP_BAND[0] + 0.5)
+    feed = rect(cell, "met5", centre - 1.0, TAP_BAND[0], column + COLUMN, TAP_BAND[1])
+    strap("bias feed", (centre, TAP_BAND[0], column, TAP_BAND[1]), "met5", SUPPLY_MA["bias"])
+    rail = pin("bias", "VDD")
+    tap(cell, (column, TAP_BAND[0] + 0.2, column + COLUMN, TAP_BAND[1] - 0.2), "met4", "bias feed, down to met4",
+        SUPPLY_MA["bias"])
+    rect(cell, "met4", column, TAP_BAND[0] + 0.2, column + COLUMN, rail[3])
+    strap("bias feed column", (column, TAP_BAND[1], column + COLUMN, rail[1]), "met4", SUPPLY_MA["bias"])
+    tap(cell, (column, rail[1] + 0.1, column + COLUMN, rail[3] - 0.1), "met1", "bias rail at the replica",
+        SUPPLY_MA["bias"], upper="met4")
+
+    # right-hand blocks: met4 columns over the buffer to a met5 strap over its top
+    buffer_vdd, buffer_vss = pin("buffer", "VDD"), pin("buffer", "VSS")
+    stage2_vdd = pin("stage2", "VDD")
+    top = rect(cell, "met5", stage2_vdd[0] - 1.0, stage2_vdd[1] - 1.0, right, buffer_vdd[3])
+    columns = [x for x in range(int(buffer_vdd[0]) + 2, int(right) - 2, 5)
+               if x + COLUMN + 0.5 < column or x - 0.5 > column + COLUMN]
+    vdd_columns, vss_columns = columns[0::2], columns[1::2]
+    right_ma = SUPPLY_MA["stage2"] + SUPPLY_MA["buffer"]
+    for x in vdd_columns + vss_columns + [column]:
+        if not free(flat, ["met3", "met4"], (x, 0, x + COLUMN, rail[3]), 0.4):
+            raise ValueError(f"the met4 column at x = {x} runs into the blocks' wiring")
+    share = right_ma / len(vdd_columns)
+    for x in vdd_columns:
+        tap(cell, (x, VDD_BAND[0] + 0.4, x + COLUMN, VDD_BAND[1] - 0.4), "met4", "VDD column, from the band",
+            share)
+        rect(cell, "met4", x, VDD_BAND[0] + 0.4, x + COLUMN, buffer_vdd[3])
+        strap("VDD column", (x, VDD_BAND[1], x + COLUMN, buffer_vdd[1]), "met4", share)
+        tap(cell, (x, buffer_vdd[1] - 5.0, x + COLUMN, buffer_vdd[1] - 0.5), "met4", "VDD column, to the top strap",
+            share)
+        tap(cell, (x, buffer_vdd[1] + 0.1, x + COLUMN, buffer_vdd[3] - 0.1), "met2", "buffer VDD rail",
+            SUPPLY_MA["buffer"] / len(vdd_columns), upper="met4")
+    box = (stage2_vdd[0], stage2_vdd[1] + 0.1, stage2_vdd[2], stage2_vdd[3] - 0.1)
+    if not free(flat, between, box, 0.3):
+        raise ValueError("R_L2's head has no room for its VDD stack")
+    tap(cell, box, "met1", "stage 2 VDD, R_L2 head", SUPPLY_MA["stage2"])
+    share = SUPPLY_MA["buffer"] / len(vss_columns)
+    for x in vss_columns:
+        tap(cell, (x, buffer_vss[1] + 0.1, x + COLUMN, buffer_vss[3] - 0.1), "met2", "buffer VSS rail", share,
+            upper="met4")
+        rect(cell, "met4", x, buffer_vss[1] + 0.1, x + COLUMN, VSS_BAND[1] - 0.4)
+        strap("buffer VSS column", (x, buffer_vss[3], x + COLUMN, VSS_BAND[0]), "met4", share)
+        tap(cell, (x, VSS_BAND[0] + 0.4, x + COLUMN, VSS_BAND[1] - 0.4), "met4", "buffer VSS column, to the band",
+            share)
+
+    # The VSS band widens over the right-hand blocks, clear of C_c, whose top plate is G3.
+    widened = rect(cell, "met5", ANCHORS["rs3_vss"][0] + placed["stage2"][1][0] - 3.0, VSS_BAND[0], right,
+                   top[1] - 3.0)
+    strap("VSS band over the right-hand blocks", widened, "met5", right_ma)
+
+    # stage 2 through R_S3's strapped head
+    head = ANCHORS["rs3_vss"]
+    x2, y2 = placed["stage2"][1]
+    box = (x2 + head[0], VSS_BAND[0] + 0.4, x2 + head[2], min(y2 + head[3], widened[3]) - 0.4)
+    if not free(flat, ["met4"], box, 0.4):
+        raise ValueError("R_S3's head has no room for its VSS stack")
+    tap(cell, box, "met3", "stage 2 VSS, R_S3 head", SUPPLY_MA["stage2"])
+
+    # stage 1: M1's source band where it meets the rail, then the rail wherever it is clear
+    band = ANCHORS["m1_source"]
+    stacks = []
+    for x in range(math.ceil(band[0]), int(band[2]) - 2, 4):
+        box = (x, VSS_BAND[0] + 0.1, x + 2.2, band[3] - 0.12)
+        if free(flat, ["met3", "met4"], box):
+            stacks.append(box)
+    for box in stacks:
+        tap(cell, box, "met2", "M1 source at the VSS rail", SUPPLY_MA["stage1"] / len(stacks))
+    rail = pin("stage1", "VSS")
+    for x in range(2, int(band[0]) - 3, 12):
+        box = (x, rail[1] + 0.12, x + 2.2, rail[3] - 0.12)
+        if free(flat, between, box):
+            tap(cell, box, "met1", "stage 1 VSS rail", 0.0)
+    total = sum(SUPPLY_MA.values())
+    strap("VDD band", vdd, "met5", total)
+    strap("VSS band", vss, "met5", total)
+    strap("VDD strap over the buffer", top, "met5", right_ma)
+    return {"VDD": vdd, "VSS": vss}
+
+# ----------------------------------------------------------------------------
 # chivra
 # ----------------------------------------------------------------------------
 def port(leaf, name, origin, flip=False):
@@ -1109,20 +1301,6 @@ def chivra(leaves):
     vss_x = width1 + 2.0
     vp1_x, vcas1_x = width1 + 2.3, width1 + 3.8
 
-    # VDD rail, riser and straps
-    vdd = rect(cell, "met2", 0, 0, right2 + gap - 0.3, rail)
-    riser_vdd = vias(cell, (right2 + 0.3, 0, right2 + gap - 0.3, rail), "met1", "met2")
-    buffer_vdd = pin("buffer", "VDD")
-    rect(cell, "met1", riser_vdd[2], buffer_vdd[1], x_buffer + 0.5, buffer_vdd[3])
-    rect(cell, "met1", riser_vdd[0], 0, riser_vdd[2], buffer_vdd[3])
-    bias_vdd = pin("bias", "VDD")
-    # Straps stay under 3 um wide, where met1 would need 0.28 um to the bias pins (met1.3b).
-    for x in (x_buffer + 2.0, x_buffer + 7.0, x_buffer + 12.0):
-        rect(cell, "met1", x, buffer_vdd[3], x + 2.0, bias_vdd[1] + 0.3)
-    stage2_vdd = pin("stage2", "VDD")
-    centre = (stage2_vdd[0] + stage2_vdd[2]) / 2
-    rect(cell, "met1", centre - 1.0, stage2_vdd[1], centre + 1.0, bias_vdd[3])
-
     # VSS column and links
     bias_vss = pin("bias", "VSS")
     vss = rect(cell, "met1", vss_x, 0, vss_x + 3.0, bias_vss[3])
@@ -1169,11 +1347,22 @@ def chivra(leaves):
 
         if block == "stage1":
             column = columns[name]
+            span = 0.5
             tracks[name] = rect(cell, "met2", column, height - 0.2, x + 0.2, height + 0.2)
             vias(cell, (column, height - 0.25, column + 0.5, height + 0.25), "met2", "met4")
-            rect(cell, "met4", column, end[1], column + 0.5, height)
-            vias(cell, (column, end[1], column + 0.5, end[3]), "met3", "met4")
-            rect(cell, "met3", end[2] - 0.5, end[1], column + 0.5, end[3])
+            if name == "VCAS1":
+                # M2's gate sees the bias block's decap through this line, and 40 ohm
+                # of narrow tracks here cost 0.5 dB of S11 at 1.5 GHz, so it runs on
+                # a 3 um met4 column and strap parallel to its track.
+                span = 3.0
+                strap_y = bias_bottom - 12.0
+                rect(cell, "met4", column, strap_y, x + 0.2, strap_y + 3.0)
+                vias(cell, (x - 0.2, strap_y, x + 0.2, strap_y + 3.0), "met3", "met4")
+                rect(cell, "met3", x - 0.2, strap_y, x + 0.2, height + 0.2)
+                height = strap_y + 3.0
+            rect(cell, "met4", column, end[1], column + span, height)
+            vias(cell, (column, end[1], column + span, end[3]), "met3", "met4")
+            rect(cell, "met3", end[2] - 0.5, end[1], column + span, end[3])
         elif name == "VB2":
             drop = (end[0] + end[2]) / 2
             tracks[name] = rect(cell, "met2", drop - 0.2, height - 0.2, x + 0.2, height + 0.2)
@@ -1201,16 +1390,25 @@ def chivra(leaves):
     rect(cell, "met2", en_x, middle - 0.25, stack[2], middle + 0.25)
     en = rect(cell, "met2", en_x, middle - 0.25, en_x + 0.5, top)
 
+    pins = supply_network(cell, placed, pin, right)
+
     # ports and block nets
     rfin = pin("stage1", "RFIN")
     rect(cell, "met3", *rfin)
     label(cell, "met3", "RFIN", (0, rfin[1], 0.5, rfin[3]))
-    rfout = pin("buffer", "RFOUT")
-    rect(cell, "met2", right - 0.5, rfout[1], right, rfout[3])
-    label(cell, "met2", "RFOUT", (right - 0.5, rfout[1], right, rfout[3]))
-    label(cell, "met2", "EN", (en[0], top - 0.5, en[2], top))
-    label(cell, "met2", "VDD", (0, 0, 0.5, rail))
-    label(cell, "met1", "VSS", (vss[0], 0, vss[2], 0.5))
+    # RFOUT and EN end on met3 at the core's edge, for a chip's routing to land on.
+    # RFOUT's met3 runs back over the follower's source band, because the load
+    # current on met2 alone lost 0.16 dB of S21 at ff_hot (core extracted with resistance).
+    source = ANCHORS["m5_source"]
+    x3, y3 = placed["buffer"][1]
+    rfout = vias(cell, (x3 + source[0], y3 + source[1], right, y3 + source[3]), "met2", "met3")
+    label(cell, "met3", "RFOUT", (right - 3.0, rfout[1], right, rfout[3]))
+    en = vias(cell, (en[0], top - 3.0, en[2], top), "met2", "met3")
+    label(cell, "met3", "EN", en)
+    # Supply labels sit over the channel, between stage 1's current and the right-hand
+    # blocks' current, where a simulation attaches its source.
+    for name in ("VDD", "VSS"):
+        label(cell, "met5", name, (width1, pins[name][1], x2, pins[name][3]))
     label(cell, "met3", "D1", d1)
     label(cell, "met2", "D2", d2)
     for name, box in tracks.items():
@@ -1238,6 +1436,12 @@ def main(argv):
             library.add(leaves[name])
         library.write_gds(folder / f"{name}.gds")
         print(f"wrote {folder / name}.gds")
+        if name == "chivra":
+            with open(folder / "chivra_supply.csv", "w", newline="") as table:
+                writer = csv.writer(table)
+                writer.writerow(["segment", "layer", "width_or_cuts", "current_ma", "rating_ma"])
+                for segment, layer, size, current, rating in supply_rows():
+                    writer.writerow([segment, layer, size, f"{current:.3f}", f"{rating:.3f}"])
 
 
 if __name__ == "__main__":

@@ -5,8 +5,12 @@
 `default_nettype none
 
 module chivra_duty #(
-    // worst wake-up is 348.5 ns (extracted, ss_hot), 12 cycles at 32 MHz is 375 ns
-    parameter int LEAD_MIN = 12
+    // Least lead as a time: the worst extracted wake-up, 348.5 ns at ss_hot,
+    // with 10% to spare (383.35 ns).
+    parameter int LEAD_MIN_PS   = 383_350,
+    // Clock period. The default is the fastest specified clock, 50 MHz, so
+    // that an instance which does not set it still gets a lead long enough.
+    parameter int CLK_PERIOD_PS = 20_000
 ) (
     input  wire        clk,
     input  wire        rst_n,
@@ -17,6 +21,17 @@ module chivra_duty #(
     output logic       lna_en,
     output logic       rx_valid
 );
+
+    // ------------------------------------------------------------------------
+    // least lead in cycles, rounded up: 13 at 32 MHz, 20 at 50 MHz
+    // ------------------------------------------------------------------------
+    localparam int LEAD_MIN = (LEAD_MIN_PS + CLK_PERIOD_PS - 1) / CLK_PERIOD_PS;
+
+    // lead is 8 bits wide, so a least lead of more than 255 cycles could
+    // never be set and would wrap in the comparison below
+    if (CLK_PERIOD_PS <= 0 || LEAD_MIN_PS <= 0 || LEAD_MIN > 255) begin : g_bad_lead
+        $error("chivra_duty: the least lead is out of range (no clock period, or over 255 cycles)");
+    end
 
     // ------------------------------------------------------------------------
     // settings raised to their minimum

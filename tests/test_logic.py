@@ -50,3 +50,20 @@ def test_missing_tool_raises(tmp_path):
 def test_slow_tool_times_out(tmp_path):
     with pytest.raises(LogicError):
         logic.run([sys.executable, "-c", "import time; time.sleep(5)"], tmp_path, "tool", 0.5)
+
+
+# ----------------------------------------------------------------------------
+# clocks of the testbench
+# ----------------------------------------------------------------------------
+def test_parameters_reach_the_top_module():
+    assert logic.overrides("chivra_duty_tb", {"CLK_PERIOD_PS": 31250, "LEAD_CYCLES": 13}) == [
+        "-Pchivra_duty_tb.CLK_PERIOD_PS=31250", "-Pchivra_duty_tb.LEAD_CYCLES=13"]
+    assert logic.overrides("chivra_duty_tb", None) == []
+
+
+@pytest.mark.parametrize("clock", sorted(logic.CLOCKS))
+def test_least_lead_covers_the_wake_with_margin(clock):
+    period_ps = logic.CLOCKS[clock]["CLK_PERIOD_PS"]
+    cycles = logic.CLOCKS[clock]["LEAD_CYCLES"]
+    assert cycles * period_ps >= 1.1 * 348_500
+    assert (cycles - 1) * period_ps < 1.1 * 348_500

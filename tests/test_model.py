@@ -9,7 +9,9 @@ import pytest
 import skrf
 
 from chivra import model
+from chivra.measure import MeasureError
 from chivra.model import Block, ModelError, Zpk
+from chivra.spice import SimulationError
 
 FREQ = np.array([0.5e9, 1e9, 1.5e9])
 
@@ -20,13 +22,15 @@ def constant(value):
 
 def rf_block(name, zin=50.0, gain=2.0, zout=50.0, **extra):
     settings = {"z_source": 50.0, "nf_db": 3.0, "gain_insitu": gain / 2, "vip3": 0.2,
-                "tau_ns": 0.0, "delay_ns": 0.0, "i_active_ma": 1.0, "i_pd_ua": 0.1, "vdd": 1.8}
+                "tau_ns": 0.0, "delay_ns": 0.0, "current_tau_ns": 0.0, "current_delay_ns": 0.0,
+                "i_active_ma": 1.0, "i_pd_ua": 0.1, "vdd": 1.8}
     settings.update(extra)
     return Block(name=name, corner="tt", zin=constant(zin), gain=constant(gain), zout=constant(zout), **settings)
 
 
 def bias_block(**extra):
-    settings = {"tau_ns": 0.0, "delay_ns": 0.0, "i_active_ma": 0.2, "i_pd_ua": 0.05, "vdd": 1.8}
+    settings = {"tau_ns": 0.0, "delay_ns": 0.0, "current_tau_ns": 0.0, "current_delay_ns": 0.0,
+                "i_active_ma": 0.2, "i_pd_ua": 0.05, "vdd": 1.8}
     settings.update(extra)
     return Block(name="bias", corner="tt", **settings)
 
@@ -207,6 +211,9 @@ def corrupt(tmp_path, change):
     lambda data: data.update(z_source=50.0),
     lambda data: data["zin"].pop("poles_hz"),
     lambda data: data.update(i_pd_ua=-1.0),
+    lambda data: data.pop("current_delay_ns"),
+    lambda data: data.update(current_tau_ns=-1.0),
+    lambda data: data.update(current_tau_ns=None),
 ])
 def test_bad_block_file_fails(tmp_path, change):
     with pytest.raises(ModelError):
@@ -239,7 +246,8 @@ def test_burst_power_with_instant_wake():
 
 def test_burst_wake_time_and_energy_with_settling():
     blocks = chain()
-    blocks["stage2"] = rf_block("stage2", tau_ns=40.0, delay_ns=20.0)
+    blocks["stage2"] = rf_block("stage2", tau_ns=40.0, delay_ns=20.0,
+                                current_tau_ns=30.0, current_delay_ns=100.0)
     record = model.burst_record(blocks, bursts=2, step_s=0.1e-9)
     expected = 20e-9 - 40e-9 * math.log(1 - 10 ** (-1 / 20))
     assert record.wake_time_s == pytest.approx(expected, rel=1e-6)
@@ -247,6 +255,30 @@ def test_burst_wake_time_and_energy_with_settling():
     awake = record.time_s < record.period_s
     energy = 1.8 * np.trapezoid(record.current_a[awake] - record.current_a[-1], record.time_s[awake])
     assert energy == pytest.approx(record.energy_per_wake_j, rel=1e-3)
+
+
+def test_current_step_gives_the_analytic_charge():
+    block = rf_block("stage1", i_active_ma=3.0, i_pd_ua=0.0, current_delay_ns=150.0, current_tau_ns=40.0,
+                     delay_ns=500.0, tau_ns=90.0)
+    window = 800e-9
+    expected = 3e-3 * (650e-9 - 40e-9 * (1 - math.exp(-650 / 40)))
+    assert model.excess_charge(block, window) == pytest.approx(expected, rel=1e-12)
+    time = np.linspace(0, window, 800001)
+    assert np.trapezoid(model.block_current(block, time), time) == pytest.approx(expected, rel=1e-6)
+    assert model.excess_charge(block, 100e-9) == 0.0
+    step = rf_block("stage1", i_active_ma=3.0, i_pd_ua=0.0, current_delay_ns=150.0)
+    assert model.excess_charge(step, window) == pytest.approx(3e-3 * 650e-9, rel=1e-12)
+
+
+def test_unequal_blocks_in_both_orders_give_the_same_total():
+    early = rf_block("stage1", i_active_ma=5.0, i_pd_ua=0.0, current_delay_ns=220.0, current_tau_ns=9.0)
+    late = rf_block("stage2", i_active_ma=3.0, i_pd_ua=0.0, current_delay_ns=33.0)
+    total = 1.8 * (5e-3 * (580e-9 - 9e-9 * (1 - math.exp(-580 / 9))) + 3e-3 * 767e-9)
+    assert model.wake_energy([early, late], 800e-9) == pytest.approx(total, rel=1e-12)
+    assert model.wake_energy([late, early], 800e-9) == pytest.approx(total, rel=1e-12)
+    assert model.wake_energy({"stage2": late, "stage1": early}, 800e-9) == pytest.approx(total, rel=1e-12)
+    with pytest.raises(ModelError):
+        model.wake_energy([], 800e-9)
 
 
 def test_burst_that_never_settles_fails():
@@ -298,3 +330,99 @@ def test_settle_constants_take_the_last_crossing():
     share[(time > 110e-9) & (time < 120e-9)] = 1.2
     found_delay, _ = model_bench.settle_constants(time, share)
     assert found_delay == pytest.approx(150e-9, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# supply constants and wake records of the model bench
+# ----------------------------------------------------------------------------
+def current_record(step, delay, tau, window=800e-9, points=40001, overshoot=None):
+    """A supply record of a 1 - exp rise after EN, with an optional extra pulse (time, width, height)."""
+    from chivra import model_bench
+    time = np.linspace(0, model_bench.EN_EDGE + window, points)
+    current = 1e-9 + step * model.rise(time - model_bench.EN_EDGE, delay, tau)
+    if overshoot is not None:
+        start, width, height = overshoot
+        current = current + height * ((time >= start) & (time < start + width))
+    return time, current
+
+
+def test_supply_constants_recover_an_exponential():
+    from chivra import model_bench
+    time, current = current_record(3e-3, 150e-9, 40e-9)
+    supply = model_bench.supply_current(time, current)
+    assert supply["delay"] == pytest.approx(150e-9, rel=1e-4)
+    assert supply["tau"] == pytest.approx(40e-9, rel=1e-3)
+    assert supply["i_active"] == pytest.approx(3e-3, rel=1e-6)
+    assert supply["i_pd"] == pytest.approx(1e-9, rel=1e-6)
+
+
+# an overshoot and an early spike, fitted as steps, and a slow tail, fitted as a rise from EN
+@pytest.mark.parametrize("delay, tau, overshoot, step", [
+    (100e-9, 0.0, (130e-9, 40e-9, 6e-3), True),
+    (200e-9, 0.0, (40e-9, 5e-9, 6e-3), True),
+    (0.0, 1e-9, (20e-9, 300e-9, -1.2e-3), False),
+])
+def test_supply_constants_keep_the_charge(delay, tau, overshoot, step):
+    from chivra import model_bench
+    time, current = current_record(3e-3, delay, tau, overshoot=overshoot)
+    supply = model_bench.supply_current(time, current)
+    edge, window = model_bench.EN_EDGE, model_bench.WAKE_WINDOW
+    awake = time >= edge
+    charge = np.trapezoid(current[awake] - supply["i_pd"], time[awake])
+    height = supply["i_active"] - supply["i_pd"]
+    fitted = height * model.rise_integral(supply["delay"], supply["tau"], window)
+    assert fitted == pytest.approx(charge, rel=1e-6)
+    assert (supply["tau"] == 0) if step else (supply["delay"] == 0 and supply["tau"] > 100e-9)
+
+
+def test_supply_overshoot_beyond_a_step_at_en_is_a_step_at_en():
+    from chivra import model_bench
+    assert model_bench.current_constants(90e-9, -4e-9) == (0.0, 0.0)
+    time, current = current_record(3e-3, 0.0, 0.0, overshoot=(20e-9, 10e-9, 3e-3))
+    supply = model_bench.supply_current(time, current)
+    assert (supply["delay"], supply["tau"]) == (0.0, 0.0)
+
+
+def test_supply_record_that_moves_or_never_rises_fails():
+    from chivra import model_bench
+    time, current = current_record(3e-3, 700e-9, 200e-9)
+    with pytest.raises(MeasureError, match="still moves"):
+        model_bench.supply_current(time, current)
+    time, current = current_record(-3e-3, 100e-9, 10e-9)
+    with pytest.raises(MeasureError, match="does not rise"):
+        model_bench.supply_current(time, current)
+
+
+def write_record(path, columns):
+    path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in columns))
+    return path
+
+
+def test_wake_record_reads_named_columns(tmp_path):
+    from chivra import model_bench
+    time = np.linspace(0, model_bench.EN_EDGE + model_bench.WAKE_WINDOW, 50)
+    path = write_record(tmp_path / "wake.dat", np.column_stack([time, 2 * time, time, -time]))
+    read_time, columns = model_bench.read_wake(path, ["a", "b"])
+    assert np.allclose(read_time, time, rtol=1e-8, atol=0)
+    assert np.allclose(columns["b"], -time)
+
+
+def test_missing_short_or_garbled_wake_record_fails(tmp_path):
+    from chivra import model_bench
+    with pytest.raises(SimulationError, match="missing"):
+        model_bench.read_wake(tmp_path / "none.dat", ["a"])
+    time = np.linspace(0, model_bench.EN_EDGE + model_bench.WAKE_WINDOW, 50)
+    path = write_record(tmp_path / "wake.dat", np.column_stack([time, time]))
+    with pytest.raises(SimulationError, match="columns"):
+        model_bench.read_wake(path, ["a", "b"])
+    path = write_record(tmp_path / "short.dat", np.column_stack([time / 2, time]))
+    with pytest.raises(MeasureError, match="cover"):
+        model_bench.read_wake(path, ["a"])
+    path = write_record(tmp_path / "skew.dat", np.column_stack([time, time, time * 1.01, time]))
+    with pytest.raises(MeasureError, match="disagree"):
+        model_bench.read_wake(path, ["a", "b"])
+    text = (tmp_path / "wake.dat").read_text().splitlines()
+    text[7] = "1.0e-9 nan-ish"
+    (tmp_path / "garbled.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(SimulationError, match="unparsed"):
+        model_bench.read_wake(tmp_path / "garbled.dat", ["a"])

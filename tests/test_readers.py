@@ -8,6 +8,7 @@ from chivra import benches, measure, spice
 GOOD_LOG = "Circuit: test\nNo. of Data Rows : 10\n"
 FILES = {"sparam": "sparam.dat", "noise": "noise.dat", "loop": "loop_v.dat", "p1db": "p1db.dat",
          "power": "power.dat", "pd": "pd.dat", "wake": "wake.dat", "burst": "burst.dat",
+         "burst_50m": "burst_50m.dat", "core": "band.dat", "core_noise": "noise.dat",
          "startup": "startup.dat"}
 
 

@@ -23,7 +23,10 @@ def test_sparam_band_worst_in_either_order(tmp_path, order):
     s21 = np.array([1.0, 5.0, 4.0, 6.0, 4.5, 2.0])
     s11 = np.array([0.9, 0.2, 0.3, 0.1, 0.25, 0.8])
     # sweeps rise in frequency, so reverse the values and keep the grid
-    write_sparam(tmp_path / "sparam.dat", frequency, s21[order], s11[order])
+    write_sparam(tmp_path / "band.dat", frequency[1:5], s21[order][1:5], s11[order][1:5])
+    wide = np.array([1e7, 0.1e9, 1e9, 1.995e10])
+    write_sparam(tmp_path / "sparam.dat", wide, np.full(4, 2.0), np.full(4, 0.5))
+    write_sparam(tmp_path / "sparam_top.dat", np.array([1.99e10, 2e10]), np.full(2, 2.0), np.full(2, 0.5))
     pole = 4e9
     response = [(f, 1.0, 1.4 / (1 + 1j * f / pole), 0.9 / (1 + 1j * f / pole)) for f in np.logspace(7, 10.3, 60)]
     (tmp_path / "interstage.dat").write_text("".join(
@@ -58,3 +61,14 @@ def test_startup_takes_the_least_case(tmp_path, order):
     figures = benches.startup(tmp_path, "")
     assert figures["iref_ua"] == pytest.approx(20.0)
     assert figures["i1_ma"] == pytest.approx(2.0)
+
+
+def test_band_needs_both_ends(tmp_path):
+    frequency = np.array([0.1e9, 0.5e9, 1.0e9, 1.496e9])
+    write_sparam(tmp_path / "band.dat", frequency, np.full(4, 5.0), np.full(4, 0.2))
+    with pytest.raises(benches.MeasureError):
+        benches.band_figures(tmp_path)
+    (tmp_path / "band.dat").write_text("")
+    write_sparam(tmp_path / "band.dat", np.array([0.104e9, 1.0e9, 1.5e9]), np.full(3, 5.0), np.full(3, 0.2))
+    with pytest.raises(benches.MeasureError):
+        benches.band_figures(tmp_path)

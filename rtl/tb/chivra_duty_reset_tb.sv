@@ -5,7 +5,8 @@
 
 module chivra_duty_reset_tb;
 
-    localparam real    HALF_PERIOD = 10.0;
+    localparam int     CLK_PERIOD_PS = 20_000;   // 50 MHz
+    localparam real    HALF_PERIOD = CLK_PERIOD_PS / 2000.0;
     localparam integer CYCLE_LIMIT = 100_000;
 
     logic        clk = 1'b0;
@@ -24,7 +25,7 @@ module chivra_duty_reset_tb;
     integer      samples = 0;
     integer      bursts = 0;
 
-    chivra_duty dut (
+    chivra_duty #(.CLK_PERIOD_PS(CLK_PERIOD_PS)) dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .run      (run),

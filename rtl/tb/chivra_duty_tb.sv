@@ -3,10 +3,17 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 
-module chivra_duty_tb;
+// The runner builds it once for each specified clock: CLK_PERIOD_PS is the
+// clock period and LEAD_CYCLES the least lead in cycles that the datasheet
+// gives at that clock (13 at 32 MHz, 20 at 50 MHz).
+module chivra_duty_tb #(
+    parameter int CLK_PERIOD_PS = 20_000,
+    parameter int LEAD_CYCLES   = 20
+);
 
-    localparam int     LEAD_MIN     = 12;
-    localparam real    HALF_PERIOD  = 10.0;
+    // worst extracted wake-up, 348.5 ns at ss_hot, with 10% to spare
+    localparam int     LEAD_MIN_PS  = 383_350;
+    localparam real    HALF_PERIOD  = CLK_PERIOD_PS / 2000.0;
     localparam longint CYCLE_LIMIT  = 5_000_000;
     localparam int     PRINT_LIMIT  = 20;
 
@@ -24,7 +31,9 @@ module chivra_duty_tb;
     integer      failures = 0;
     integer      checks = 0;
 
-    chivra_duty #(.LEAD_MIN(LEAD_MIN)) dut (
+    // The least lead is left at the controller's default time, so that the
+    // bench checks the time that the RTL holds.
+    chivra_duty #(.CLK_PERIOD_PS(CLK_PERIOD_PS)) dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .run      (run),
@@ -50,6 +59,16 @@ module chivra_duty_tb;
     longint lead_taken;
     bit     expect_enable = 1'b0;
     bit     expect_valid = 1'b0;
+
+    // least lead of the model: the fewest whole cycles that last the time
+    function automatic int least_lead();
+        int cycles = 0;
+        while (longint'(cycles) * CLK_PERIOD_PS < LEAD_MIN_PS)
+            cycles = cycles + 1;
+        return cycles;
+    endfunction
+
+    localparam int LEAD_MIN = least_lead();
 
     function automatic longint raised_lead(input logic [7:0] value);
         return (value < LEAD_MIN) ? LEAD_MIN : value;
@@ -97,29 +116,40 @@ module chivra_duty_tb;
     end
 
     // ------------------------------------------------------------------------
-    // lead check on the observed outputs
+    // lead check on the observed outputs, in cycles and in time
     // ------------------------------------------------------------------------
     logic   enable_before = 1'b0;
     logic   valid_before = 1'b0;
     longint enable_rise = -1;
+    realtime enable_rise_time;
     longint lead_at_rise;
     integer rises = 0;
+    integer clamped_rises = 0;
 
     always @(negedge clk) begin
         if (lna_en === 1'b1 && enable_before !== 1'b1) begin
-            enable_rise  = cycle;
-            lead_at_rise = lead_taken;
+            enable_rise      = cycle;
+            enable_rise_time = $realtime;
+            lead_at_rise     = lead_taken;
         end
         if (lna_en !== 1'b1)
             enable_rise = -1;
         if (rx_valid === 1'b1 && valid_before !== 1'b1) begin
-            checks = checks + 1;
+            checks = checks + 2;
             rises  = rises + 1;
-            if (enable_rise < 0)
+            if (lead_at_rise == LEAD_MIN)
+                clamped_rises = clamped_rises + 1;
+            if (enable_rise < 0) begin
                 fail("rx_valid rose with lna_en low");
-            else if (cycle - enable_rise != lead_at_rise)
-                fail($sformatf("rx_valid rose %0d cycles after lna_en, lead is %0d",
-                               cycle - enable_rise, lead_at_rise));
+            end else begin
+                if (cycle - enable_rise != lead_at_rise)
+                    fail($sformatf("rx_valid rose %0d cycles after lna_en, lead is %0d",
+                                   cycle - enable_rise, lead_at_rise));
+                // the least lead as a time: the LNA has woken before rx_valid
+                if (($realtime - enable_rise_time) * 1000.0 < LEAD_MIN_PS)
+                    fail($sformatf("rx_valid rose %0.3f ns after lna_en, less than %0.3f ns",
+                                   $realtime - enable_rise_time, LEAD_MIN_PS / 1000.0));
+            end
         end
         if (rx_valid === 1'b1) begin
             checks = checks + 1;
@@ -201,6 +231,14 @@ module chivra_duty_tb;
     // scenarios
     // ------------------------------------------------------------------------
     initial begin
+        $display("clock %0.3f ns: least lead %0d cycles (%0.3f ns) for %0.3f ns",
+                 CLK_PERIOD_PS / 1000.0, LEAD_MIN, LEAD_MIN * CLK_PERIOD_PS / 1000.0,
+                 LEAD_MIN_PS / 1000.0);
+        checks = checks + 1;
+        if (LEAD_MIN != LEAD_CYCLES)
+            fail($sformatf("least lead of the model is %0d cycles, the datasheet gives %0d",
+                           LEAD_MIN, LEAD_CYCLES));
+
         wait_cycles(2);
         rst_n = 1'b0;
         wait_cycles(3);
@@ -322,7 +360,7 @@ module chivra_duty_tb;
 
         run = 1'b0;
         wait_cycles(5);
-        $display("rx_valid rises seen: %0d", rises);
+        $display("rx_valid rises seen: %0d, %0d of them at the least lead", rises, clamped_rises);
         $display("SUMMARY failures=%0d checks=%0d", failures, checks);
         $finish;
     end

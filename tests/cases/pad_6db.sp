@@ -11,7 +11,7 @@ rshnt mid  0    66.9310
 rser2 mid  out  16.6139
 rload out  0    50 noisy=0
 .control
-noise v(out) vsrc dec 40 1e8 2e9 1
+noise v(out) vsrc lin 53 2e8 1.5e9 1
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
 set filetype=ascii
