@@ -320,13 +320,17 @@ packages`), so that they need no other set-up on a machine with the tools
 above. `make test` builds the gm/ID and fT tables, the GDS, the extracted
 netlists, the core's LEF and the controller's simulation images for d_cosim,
 runs pytest, then `signoff run` whole on each configuration in `signoff/`
-(the core's configuration, whose extraction with resistance takes about 12
+(the core's configuration, whose extraction with resistance takes 12 to 14
 minutes on one core, beside the others), and prints the pending list and
 every bench figure. After a sign-off run, `make datasheet` regenerates
-the datasheet's tables and curves from it. CI runs `.ci/run`, which checks for the tools and calls `make test`. The whole of `.ci/run` on a fresh clone with an empty HOME took
-18 minutes 24 seconds of wall time on 8 cores (run of 2026-12-20, 81 CPU
-minutes), of which `signoff run signoff/chivra.toml` took 15 minutes (its
-benches 12.5 minutes, its three planted faults 2.2 minutes).
+the datasheet's tables and curves from it. CI runs `.ci/run`, which checks
+for the tools and calls `make test`. The whole of `.ci/run` on a fresh clone
+with an empty HOME took 21 minutes 53 seconds of wall time on 8 cores (run of
+2026-12-21 at commit 5b6396b, 130 CPU minutes). In it `signoff run
+signoff/chivra.toml` reported 17 minutes for its benches and 2.3 minutes for
+its three planted faults, and `signoff run signoff/chivra_core.toml`, beside
+it, 14 minutes for its extraction with resistance and 18 minutes for its
+benches.
 
 Two runs stay outside CI and are recorded in the design review: `make review`
 (device margins on the schematic at every corner) and `make crossings` (the
