@@ -101,17 +101,22 @@ def interstage(folder):
             "follower_gain_1g_db": measure.at_frequency(frequency, db(output / drain2), TONE)}
 
 
-def noise(folder, log):
+def noise_figures(folder):
+    """Noise figure over the band, from a sweep that holds both its ends, and at 1 GHz."""
     frequency, (input_noise, _) = real_columns(measure.load(folder / "noise.dat"), 2)
     figure = measure.noise_figure_db(input_noise)
     band = measure.band(frequency, figure, *NOISE_BAND, ends=True)
     band_frequency = measure.band(frequency, frequency, *NOISE_BAND)
-    figures = {
+    return frequency, figure, {
         "nf_max_db": float(np.max(band)),
         "nf_peak_ghz": float(band_frequency[np.argmax(band)] / 1e9),
         "nf_1g_db": measure.at_frequency(frequency, figure, TONE),
         "nf_min_db": float(np.min(band)),
     }
+
+
+def noise(folder, log):
+    frequency, figure, figures = noise_figures(folder)
     raw = spice.read_raw(folder / "noise_devices.raw")
     points = np.real(raw["frequency"])
     for label, point in NOISE_POINTS.items():
@@ -135,10 +140,8 @@ def core(folder, log):
 
 
 def core_noise(folder, log):
-    frequency, (input_noise, _) = real_columns(measure.load(folder / "noise.dat"), 2)
-    figure = measure.noise_figure_db(input_noise)
-    band = measure.band(frequency, figure, *NOISE_BAND, ends=True)
-    return {"nf_max_db": float(np.max(band)), "nf_1g_db": measure.at_frequency(frequency, figure, TONE)}
+    figures = noise_figures(folder)[2]
+    return {name: figures[name] for name in ("nf_max_db", "nf_1g_db")}
 
 
 def loop(folder, log):

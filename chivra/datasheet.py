@@ -17,12 +17,11 @@ import sys
 from pathlib import Path
 
 from chivra import kit, model
-from chivra.figures import read
+from chivra.figures import CORE_CORNERS, read
 
 CORNERS = list(kit.corners())
 
-# the core's own configuration, extracted with resistance
-CORE_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot"]
+# benches of the core's own configuration, extracted with resistance
 CORE_BENCHES = ("core",)
 
 # parameter, conditions, bench, figure, unit, limit, source

@@ -22,7 +22,7 @@ ONE_RUN = ["logic", "flow"]
 # benches whose rows name fewer corners
 SOME_CORNERS = {"burst_50m": ["ss_hot"], "core_noise": ["ss_hot"]}
 
-CORE_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot"]
+CORE_CORNERS = list(kit.corners(kit.CORE))
 CORE_BENCHES = ["core", "core_noise"]
 LINE = re.compile(r"^(\w+) = (\S+)$")
 

@@ -7,11 +7,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "chivra.limits.toml"
+CORE = ROOT / "signoff" / "chivra_core.toml"
 RES_NAMES = {"nom": "typical", "high": "high", "low": "low"}
 
 
-def corners():
-    with open(LIMITS, "rb") as handle:
+def corners(config=LIMITS):
+    with open(config, "rb") as handle:
         table = tomllib.load(handle)
     return {corner["name"]: corner for corner in table["corner"]}
 

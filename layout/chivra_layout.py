@@ -1139,17 +1139,15 @@ def supply_network(cell, placed, pin, right):
     tap over src1: the bias block has no other path to VDD, so the drop from
     the tap to the replica is its own 0.5 mA times its feed alone.
     """
-    flat = {}
+    names = {pair: name for name, pair in LAYERS.items()}
+    polygons = list(cell.polygons)
     for leaf, origin, flip in placed.values():
-        reference = gdstk.Reference(leaf, origin, x_reflection=flip)
-        for polygon in reference.get_polygons():
-            for name, (number, datatype) in LAYERS.items():
-                if (polygon.layer, polygon.datatype) == (number, datatype):
-                    flat.setdefault(name, []).append(polygon)
-    for polygon in cell.polygons:
-        for name, (number, datatype) in LAYERS.items():
-            if (polygon.layer, polygon.datatype) == (number, datatype):
-                flat.setdefault(name, []).append(polygon)
+        polygons += gdstk.Reference(leaf, origin, x_reflection=flip).get_polygons()
+    flat = {}
+    for polygon in polygons:
+        name = names.get((polygon.layer, polygon.datatype))
+        if name is not None:
+            flat.setdefault(name, []).append(polygon)
     between = ["met2", "met3", "met4"]
 
     # bands along the bottom
@@ -1171,7 +1169,7 @@ def supply_network(cell, placed, pin, right):
     bias = placed["bias"][1][0]
     column = floor_grid(bias + (replica[0] + replica[1] - COLUMN) / 2)
     rect(cell, "met5", centre - 1.0, VDD_BAND[1] - 0.5, centre + 1.0, TAP_BAND[0] + 0.5)
-    feed = rect(cell, "met5", centre - 1.0, TAP_BAND[0], column + COLUMN, TAP_BAND[1])
+    rect(cell, "met5", centre - 1.0, TAP_BAND[0], column + COLUMN, TAP_BAND[1])
     strap("bias feed", (centre, TAP_BAND[0], column, TAP_BAND[1]), "met5", SUPPLY_MA["bias"])
     rail = pin("bias", "VDD")
     tap(cell, (column, TAP_BAND[0] + 0.2, column + COLUMN, TAP_BAND[1] - 0.2), "met4", "bias feed, down to met4",

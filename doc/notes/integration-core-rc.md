@@ -7,3 +7,5 @@ With the labels moved, S11 at 1.5 GHz read -7.96 dB at ss_hot and -7.78 dB at ss
 S21 at 1.5 GHz and ff_hot read 11.96 dB against 12.50 dB for capacitance only. Shorting single nets gave the most back on stage 2's source node S3 (0.49 dB at 1 GHz, M3's source contacts), VSS (0.26 dB) and RFOUT (0.16 dB). RFOUT now has a met3 strap over its met2 from the follower's source band to the edge, and M1's source and R_S3's head reach the VSS band through taller via stacks. S21 at ff_hot is then 12.06 dB.
 
 The noise figure at ss_hot reads 6.66 dB on this core against 5.31 dB on the leaves. Shorting G1's resistors alone gives 5.81 dB and shorting every resistor 5.25 dB. G1's resistance is mostly M1's gate access (a single via1 at each gate pad and 58 um gate bars on 0.26 um met1). It was left as drawn, because it also lowers S11 at 1.5 GHz and the row on S11 has no margin. The noise row is out of reach on the leaves as well, and this figure is printed as a stretch row of the core's configuration.
+
+The first drawing of RFOUT's met3 strap overlapped the via2 array of the met3 pad left at its end, and KLayout's deck found 154 via2 of the wrong size and 77 spacing errors at the right edge. The pad was dropped, and the strap now ends at the edge as RFOUT's pin.
