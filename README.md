@@ -325,9 +325,9 @@ minutes on one core, beside the others), and prints the pending list and
 every bench figure. After a sign-off run, `make datasheet` regenerates
 the datasheet's tables and curves from it. CI runs `.ci/run`, which checks
 for the tools and calls `make test`. The whole of `.ci/run` on a fresh clone
-with an empty HOME took 21 minutes 53 seconds of wall time on 8 cores (run of
-2026-12-21 at commit 5b6396b, 130 CPU minutes). In it `signoff run
-signoff/chivra.toml` reported 17 minutes for its benches and 2.3 minutes for
+with an empty HOME took 20 minutes 50 seconds of wall time on 8 cores (run of
+2026-12-21 at commit 49cdba4, 124 CPU minutes). In it `signoff run
+signoff/chivra.toml` reported 16 minutes for its benches and 2.4 minutes for
 its three planted faults, and `signoff run signoff/chivra_core.toml`, beside
 it, 14 minutes for its extraction with resistance and 18 minutes for its
 benches.
