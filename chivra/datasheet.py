@@ -7,7 +7,8 @@ RUN is the spec folder of a sign-off run of signoff/chivra.toml, CORE that of
 signoff/chivra_core.toml, SUPPLY the supply network table that the layout
 script writes beside the core's GDS, LABEL the words that name the run in the
 tables (for example "2026-12-21, signoff run"), and OUT the folder that
-receives characteristics.rst, budget.rst, controller.rst and supply.rst.
+receives characteristics.rst, budget.rst, controller.rst, supply.rst and
+figures.rst (every bench figure, for the appendix).
 Exits non-zero when a figure is missing, so that no table is written with a gap.
 """
 import csv
@@ -17,6 +18,7 @@ import sys
 from pathlib import Path
 
 from chivra import kit, model
+from chivra import figures as bench_tables
 from chivra.figures import CORE_CORNERS, read
 
 CORNERS = list(kit.corners())
@@ -211,6 +213,15 @@ def supply(core, table, label):
     return banner("supply.rst", label) + drops + "\n" + ratings
 
 
+def bench_figures(run, core, label):
+    """Every figure that each bench printed at each corner, the whole circuit first, then the core."""
+    found, missing = bench_tables.tables(run, core)
+    if missing:
+        raise DatasheetError(f"{missing} bench figures missing")
+    return banner("figures.rst", label) + "\n".join(grid(["Bench", "Figure"] + corners, rows)
+                                                    for corners, rows in found)
+
+
 def main(argv):
     if len(argv) != 5:
         print(__doc__, file=sys.stderr)
@@ -220,7 +231,8 @@ def main(argv):
         tables = {"characteristics.rst": characteristics(run, core, label),
                   "controller.rst": controller(run, label),
                   "budget.rst": budget(run, label),
-                  "supply.rst": supply(core, table, label)}
+                  "supply.rst": supply(core, table, label),
+                  "figures.rst": bench_figures(run, core, label)}
     except (DatasheetError, model.ModelError, OSError, ValueError) as exc:
         print(f"datasheet: {exc}", file=sys.stderr)
         return 1

@@ -41,11 +41,9 @@ def read(folder):
     return None
 
 
-def table(root, corners, benches):
-    """Prints one table; returns the count of missing figures."""
-    missing = 0
-    print("| bench | figure | " + " | ".join(corners) + " |")
-    print("|---|---|" + "---|" * len(corners))
+def rows(root, corners, benches):
+    """[bench, figure, value at each corner] of one run, and the count of missing figures."""
+    found_rows, missing = [], 0
     for bench in benches:
         ran = SOME_CORNERS.get(bench, corners)
         tables = {corner: read(root / bench / corner) for corner in ran}
@@ -55,7 +53,7 @@ def table(root, corners, benches):
                 if name not in names:
                     names.append(name)
         if not names:
-            print(f"| {bench} | missing | " + " | ".join("-" for _ in corners) + " |")
+            found_rows.append([bench, "missing"] + ["-"] * len(corners))
             missing += 1
             continue
         for name in names:
@@ -70,28 +68,43 @@ def table(root, corners, benches):
                     cells.append("missing")
                 else:
                     cells.append(f"{float(value):.4g}")
-            print(f"| {bench} | {name} | " + " | ".join(cells) + " |")
-    return missing
+            found_rows.append([bench, name] + cells)
+    return found_rows, missing
+
+
+def one_run_rows(root):
+    """Rows of the benches that no corner bears on, which run once in the tt folder."""
+    found_rows, missing = [], 0
+    for bench in ONE_RUN:
+        found = read(root / bench / CORNERS[0])
+        if not found:
+            found_rows.append([bench, "missing"] + ["-"] * len(CORNERS))
+            missing += 1
+            continue
+        for name, value in found.items():
+            found_rows.append([bench, name, f"{float(value):.4g}"] + ["-"] * (len(CORNERS) - 1))
+    return found_rows, missing
+
+
+def tables(root, core):
+    """(corners, rows) of the whole circuit and of the core, and the count of missing figures."""
+    circuit, missing = rows(root, CORNERS, BENCHES)
+    once, more = one_run_rows(root)
+    extracted, most = rows(core, CORE_CORNERS, CORE_BENCHES)
+    return [(CORNERS, circuit + once), (CORE_CORNERS, extracted)], missing + more + most
+
+
+def markdown(corners, table_rows):
+    lines = ["| bench | figure | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    lines += ["| " + " | ".join(row) + " |" for row in table_rows]
+    return "\n".join(lines)
 
 
 def main(argv):
     root = Path(argv[0]) if argv else Path("build/signoff/chivra/spec")
     core = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/chivra_core/spec")
-    missing = table(root, CORNERS, BENCHES)
-
-    # benches that no corner bears on run once, in the tt folder
-    for bench in ONE_RUN:
-        found = read(root / bench / CORNERS[0])
-        if not found:
-            print(f"| {bench} | missing | " + " | ".join("-" for _ in CORNERS) + " |")
-            missing += 1
-            continue
-        for name, value in found.items():
-            cells = [f"{float(value):.4g}"] + ["-"] * (len(CORNERS) - 1)
-            print(f"| {bench} | {name} | " + " | ".join(cells) + " |")
-
-    print()
-    missing += table(core, CORE_CORNERS, CORE_BENCHES)
+    found, missing = tables(root, core)
+    print("\n\n".join(markdown(corners, table_rows) for corners, table_rows in found))
     return 1 if missing else 0
 
 

@@ -16,7 +16,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
-import chivra_layout  # noqa: E402
+import chivra_core  # noqa: E402
+from primitives import LAYERS  # noqa: E402
 
 # port, direction, use
 PINS = [
@@ -38,14 +39,14 @@ def pin_shapes(gds):
     if TOP not in cells:
         raise SystemExit(f"{gds}: no cell {TOP}")
     top = cells[TOP]
-    layers = {number: name for name, (number, datatype) in chivra_layout.LAYERS.items() if datatype == 20}
+    layers = {number: name for name, (number, datatype) in LAYERS.items() if datatype == 20}
     shapes = {}
     for name, direction, use in PINS:
         labels = [text for text in top.labels if text.text == name]
         if len(labels) != 1:
             raise SystemExit(f"{gds}: {len(labels)} labels {name} in {TOP}")
         try:
-            box = chivra_layout.port(top, name, (0, 0))
+            box = chivra_core.port(top, name, (0, 0))
         except ValueError as exc:
             raise SystemExit(f"{gds}: no shape under the label {name}") from exc
         shapes[name] = (layers[labels[0].layer], box)

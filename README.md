@@ -45,7 +45,8 @@ drawn areas (`CELL.area_um2` from the LVS of `signoff run signoff/chivra_core.to
 | chivra_bias | EN ENB_RF VP1 VCAS1 VCAS2 VB2 VTAIL VDD VSS | EN buffer, constant-gm core with start-up, V_GS/R reference, VP1 loop with its filter and release switch, replica branches, RC and Schmitt delayed enable, pull-downs | 8,595 |
 | chivra | RFIN RFOUT EN VDD VSS | the four cells and their wiring | 79,155 |
 
-The core layout below is drawn by `layout/chivra_layout.py` and pictured by
+The core layout below is drawn with gdstk by one script a cell in `layout/`,
+written to GDS by `layout/chivra_layout.py` and pictured by
 `layout/picture.py` from the built GDS.
 
 ![Chivra core layout](doc/images/core_layout.png)
@@ -126,175 +127,9 @@ the top (model error 0.39 to 2.23 dB, over 0.5 dB at four corners) and, in
 the core's configuration, VB2 and VCAS2 swapped in the top layout (LVS). The
 limits that stay unmet are listed with their reasons in `signoff/pending`,
 and the design review (`doc/design_review.rst`) gives the device margins and
-the crossings of the specification's ranges.
-
-### 2.1 Every bench figure
-
-The following tables are the output of `python3 -m chivra.figures` after the
-same runs, pasted here unedited: the whole circuit on the extracted leaves,
-then the core extracted with resistance. Each bench prints its figures as
-`name = number` in the unit that its name ends with. `f_*` are each group's
-terms of the noise factor F-1 at 0.2, 1 and 1.5 GHz; on the extracted leaves
-the devices are renumbered, so only whole blocks are grouped (the
-schematic's device groups are in the design notes). The startup figures a,
-b and c are its three cases. The model's figures are its cascade at 1 GHz
-(`*_model_*`), the whole circuit that it is held to (`*_circuit_*`), each
-block's gain and noise figure in place, each block's wake delay and time
-constant, and each block's supply current delay and time constant
-(`i_delay_*`, `i_tau_*`). The logic and flow benches run once, with no
-corner, and burst_50m and core_noise at ss_hot alone. In the core's table
-`drop_rail_*` is read at each block's well ties (stage 2 at R_L2's head),
-`drop_vdd_*` and `rise_vss_*` at its devices' terminals.
-
-| bench | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| sparam | s21_min_db | 14.07 | 13.93 | 14.4 | 12.51 | 14.88 |
-| sparam | s11_max_db | -10.22 | -8.587 | -8.143 | -10.62 | -11.85 |
-| sparam | s21_1g_db | 14.63 | 14.7 | 15.12 | 13.02 | 15.24 |
-| sparam | s11_1g_db | -14.73 | -12.84 | -11.94 | -14.66 | -15.5 |
-| sparam | s22_max_db | -5.241 | -6.058 | -4.843 | -5.272 | -3.515 |
-| sparam | rin_1g_ohm | 52.2 | 60.68 | 60.52 | 46.72 | 42.38 |
-| sparam | rin_1g5_ohm | 46.13 | 50.48 | 48.23 | 41.26 | 39.52 |
-| sparam | k_min | 457.1 | 586.7 | 505.5 | 433.7 | 321.1 |
-| sparam | delta_max | 0.8043 | 0.8178 | 0.8055 | 0.7998 | 0.7673 |
-| sparam | i_total_ma | 13.74 | 12.32 | 11.14 | 17.18 | 14.85 |
-| sparam | stage2_gain_1g_db | 2.356 | 2.219 | 2.935 | 1.579 | 2.518 |
-| sparam | d2_pole_ghz | 5.635 | 4.741 | 5.319 | 6.322 | 7.514 |
-| sparam | follower_gain_1g_db | -3.674 | -4.182 | -3.702 | -3.594 | -2.657 |
-| noise | nf_max_db | 4.399 | 5.317 | 4.02 | 5.03 | 3.517 |
-| noise | nf_peak_ghz | 1.5 | 1.5 | 1.5 | 1.5 | 0.2 |
-| noise | nf_1g_db | 4.021 | 4.813 | 3.618 | 4.653 | 3.016 |
-| noise | nf_min_db | 3.888 | 4.575 | 3.473 | 4.524 | 2.976 |
-| noise | f_stage1_other_0g2 | 1.157 | 1.461 | 1.018 | 1.349 | 0.8405 |
-| noise | f_stage2_other_0g2 | 0.3841 | 0.4324 | 0.2973 | 0.5737 | 0.3193 |
-| noise | f_buffer_other_0g2 | 0.07325 | 0.07598 | 0.04997 | 0.1246 | 0.05713 |
-| noise | f_bias_other_0g2 | 0.01603 | 0.0101 | 0.009986 | 0.03719 | 0.03055 |
-| noise | f_other_0g2 | 0 | 0 | 0 | 0 | 0 |
-| noise | f_stage1_other_1g | 1.125 | 1.537 | 0.9933 | 1.319 | 0.7255 |
-| noise | f_stage2_other_1g | 0.3454 | 0.4227 | 0.2716 | 0.508 | 0.2468 |
-| noise | f_buffer_other_1g | 0.05173 | 0.06725 | 0.03466 | 0.08928 | 0.02878 |
-| noise | f_bias_other_1g | 0.001467 | 0.001356 | 0.0009909 | 0.002689 | 0.001605 |
-| noise | f_other_1g | 0 | 0 | 0 | 0 | 0 |
-| noise | f_stage1_other_1g5 | 1.319 | 1.84 | 1.178 | 1.537 | 0.824 |
-| noise | f_stage2_other_1g5 | 0.3745 | 0.478 | 0.3036 | 0.546 | 0.2553 |
-| noise | f_buffer_other_1g5 | 0.05851 | 0.08293 | 0.04081 | 0.099 | 0.0289 |
-| noise | f_bias_other_1g5 | 0.001388 | 0.001386 | 0.0009943 | 0.002264 | 0.00133 |
-| noise | f_other_1g5 | 0 | 0 | 0 | 0 | 0 |
-| loop | pm_deg | 69.17 | 66.68 | 69.31 | 73.04 | 71.02 |
-| loop | loop_unity_ghz | 1.224 | 1.105 | 1.058 | 1.284 | 1.457 |
-| loop | loop_gain_low_db | 30.17 | 24.37 | 31.81 | 26.75 | 30.59 |
-| loop | rf_ohm | 379 | 438.3 | 419.8 | 334.5 | 320.4 |
-| p1db | ip1db_dbm | -18.67 | -19.6 | -19.82 | -16.79 | -18.34 |
-| p1db | gain_small_db | 14.55 | 14.61 | 15.02 | 12.96 | 15.18 |
-| p1db | gain_last_db | 3.855 | 2.659 | 2.541 | 4.259 | 4.829 |
-| power | p_active_mw | 24.72 | 19.96 | 18.05 | 34.01 | 29.39 |
-| power | i_active_ma | 13.74 | 12.32 | 11.14 | 17.18 | 14.85 |
-| power | i_stage1_ma | 5.169 | 4.507 | 3.194 | 7.63 | 5.185 |
-| power | i_stage2_ma | 3.184 | 2.954 | 3.087 | 3.414 | 3.636 |
-| power | i_buffer_ma | 5.024 | 4.53 | 4.584 | 5.658 | 5.645 |
-| power | i_bias_ma | 0.3594 | 0.3297 | 0.275 | 0.4738 | 0.3801 |
-| power | vgs1_v | 0.7429 | 0.7253 | 0.7842 | 0.7222 | 0.7518 |
-| power | vds1_v | 0.321 | 0.3499 | 0.3603 | 0.2826 | 0.3119 |
-| power | vsd_src1_v | 0.3415 | 0.1714 | 0.3449 | 0.328 | 0.6228 |
-| power | vsg_src1_v | 1.045 | 0.971 | 1.152 | 0.9578 | 1.122 |
-| pd | i_pd_ua | 0.001803 | 0.005706 | 0.002235 | 0.02016 | 0.001128 |
-| pd | i_pd_window_ua | 0.00084 | 0.003423 | -1.593e-05 | 0.02016 | 0.0003506 |
-| pd | i_pd_late_ua | 0.001803 | 0.005706 | 0.002235 | 0.01973 | 0.001128 |
-| pd | i_pd_op_ua | 0.0002914 | 0.002181 | 5.509e-05 | 0.01892 | 0.0001069 |
-| wake | t_wake_ns | 260.5 | 348.5 | 316.5 | 219.5 | 199.5 |
-| wake | t_wake_pd_ns | 253.5 | 348.5 | 314.5 | 209.5 | 194.5 |
-| wake | t_wake_gap_ns | 260.5 | 343.5 | 316.5 | 219.5 | 199.5 |
-| wake | t_enb_rf_ns | 124.3 | 163.1 | 166.3 | 92.56 | 95.61 |
-| wake | t_enb_rf_gap_ns | 124.3 | 163 | 168.2 | 92.55 | 95.6 |
-| wake | t_vp1_release_ns | 113.5 | 172.5 | 99.58 | 117.2 | 74.82 |
-| wake | v_rfout_release_v | -0.02712 | -0.0237 | 0.3661 | 0.1367 | 0.4655 |
-| wake | wake_gain_db | 14.62 | 14.69 | 15.1 | 13.01 | 15.23 |
-| startup | iref_ua | 35.36 | 32.97 | 23.3 | 50.19 | 36.78 |
-| startup | i1_ma | 5.169 | 4.507 | 3.194 | 7.63 | 5.185 |
-| startup | iref_a_ua | 35.36 | 32.97 | 23.3 | 50.19 | 36.78 |
-| startup | i1_a_ma | 5.169 | 4.507 | 3.194 | 7.63 | 5.185 |
-| startup | iref_b_ua | 35.36 | 32.97 | 23.3 | 50.19 | 36.78 |
-| startup | i1_b_ma | 5.169 | 4.507 | 3.194 | 7.63 | 5.185 |
-| startup | iref_c_ua | 35.36 | 32.97 | 23.3 | 50.19 | 36.78 |
-| startup | i1_c_ma | 5.169 | 4.507 | 3.194 | 7.63 | 5.185 |
-| burst | gain_db | 14.63 | 14.73 | 15.11 | 13.01 | 15.24 |
-| burst | valid_step_db | 0.04401 | 0.1504 | -0.009829 | 0.0157 | 0.003739 |
-| burst | lead_ns | 406.2 | 406.2 | 406.2 | 406.2 | 406.2 |
-| burst | off_gain_db | -81.64 | -81.71 | -81.82 | -81.47 | -81.9 |
-| burst_50m | gain_db | - | 14.77 | - | - | - |
-| burst_50m | valid_step_db | - | 0.3012 | - | - | - |
-| burst_50m | lead_ns | - | 400 | - | - | - |
-| burst_50m | off_gain_db | - | -81.72 | - | - | - |
-| model | s21_err_db | 0.008776 | 0.02966 | 0.006402 | 0.01074 | 0.01155 |
-| model | s21_model_db | 14.63 | 14.73 | 15.12 | 13.03 | 15.25 |
-| model | s21_circuit_db | 14.63 | 14.7 | 15.12 | 13.02 | 15.24 |
-| model | nf_model_db | 4.021 | 4.813 | 3.619 | 4.652 | 3.018 |
-| model | nf_circuit_db | 4.021 | 4.813 | 3.618 | 4.653 | 3.016 |
-| model | iip3_model_dbm | -9.186 | -10.09 | -10.4 | -7.941 | -9.177 |
-| model | p1db_model_dbm | -18.82 | -19.72 | -20.04 | -17.58 | -18.81 |
-| model | fit_error_max_db | 0.2278 | 0.512 | 0.1864 | 0.2669 | 0.1983 |
-| model | gain_stage1_db | 15.37 | 15.45 | 14.56 | 14.88 | 15.79 |
-| model | nf_stage1_db | 3.275 | 4.045 | 2.996 | 3.656 | 2.371 |
-| model | gain_stage2_db | 2.356 | 2.219 | 2.935 | 1.578 | 2.518 |
-| model | nf_stage2_db | 4.767 | 5.491 | 3.792 | 5.774 | 3.939 |
-| model | gain_buffer_db | -3.672 | -4.18 | -3.7 | -3.592 | -2.656 |
-| model | nf_buffer_db | 1.74 | 2.138 | 1.259 | 2.188 | 1.124 |
-| model | tau_stage1_ns | 15.17 | 14 | 20.84 | 24.66 | 16.8 |
-| model | delay_stage1_ns | 250 | 345.8 | 288.1 | 189.3 | 180.2 |
-| model | tau_stage2_ns | 39 | 3.966 | 45.67 | 23.54 | 26.09 |
-| model | delay_stage2_ns | 66.67 | 327.5 | 103.4 | 94.86 | 84.92 |
-| model | tau_buffer_ns | 2.151 | 7.25 | 80.44 | 0.07268 | 1.198 |
-| model | delay_buffer_ns | 240.8 | 327 | 108.7 | 92.08 | 97.15 |
-| model | tau_bias_ns | 31.62 | 51.42 | 26.01 | 37.2 | 19.78 |
-| model | delay_bias_ns | 138.4 | 182.8 | 186 | 104.2 | 107.3 |
-| model | i_tau_stage1_ns | 9.035 | 6.242 | 20.06 | 14.7 | 15.57 |
-| model | i_delay_stage1_ns | 222.8 | 307.7 | 257.2 | 179.9 | 158.3 |
-| model | i_tau_stage2_ns | 0 | 0 | 0 | 0 | 0 |
-| model | i_delay_stage2_ns | 33.47 | 10.59 | 126.6 | 78.79 | 85.02 |
-| model | i_tau_buffer_ns | 0 | 0 | 0 | 0 | 0 |
-| model | i_delay_buffer_ns | 71.95 | 163.5 | 253.7 | 0 | 98.5 |
-| model | i_tau_bias_ns | 5.411 | 9.378 | 20.91 | 0 | 0 |
-| model | i_delay_bias_ns | 0 | 0 | 0 | 0 | 0 |
-| model | p_burst_1pct_uw | 217.3 | 164.4 | 140.9 | 305.5 | 259 |
-| model | e_wake_nj | 21.73 | 16.43 | 14.09 | 30.54 | 25.9 |
-| model | t_wake_model_ns | 284.2 | 377 | 348 | 244.4 | 218.3 |
-| model | e_wake_model_nj | 16.78 | 12.44 | 10.48 | 23.74 | 20.02 |
-| model | e_wake_circuit_nj | 16.77 | 12.43 | 10.48 | 23.78 | 20.02 |
-| model | e_wake_err_pct | 0.0866 | 0.03211 | 0.02221 | 0.1713 | 0.003462 |
-| logic | failures | 0 | - | - | - | - |
-| logic | checks | 2.323e+06 | - | - | - | - |
-| logic | unknown_outputs | 0 | - | - | - | - |
-| flow | route_violations | 0 | - | - | - | - |
-| flow | slack_slow_ns | 0.208 | - | - | - | - |
-| flow | slack_fast_ns | 0.283 | - | - | - | - |
-
-| bench | figure | tt | ss_hot | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| core | p_active_mw | 24.61 | 19.64 | 17.74 | 34.04 |
-| core | i_total_ma | 13.67 | 12.12 | 10.95 | 17.19 |
-| core | s21_min_db | 13.64 | 13.16 | 13.73 | 12.06 |
-| core | s11_max_db | -10.8 | -8.186 | -7.99 | -12.39 |
-| core | s21_1g_db | 14.57 | 14.4 | 14.91 | 12.95 |
-| core | s11_1g_db | -16.66 | -12.51 | -11.97 | -18.79 |
-| core | s22_max_db | -5.757 | -6.593 | -5.367 | -5.776 |
-| core | rin_1g_ohm | 63.02 | 74.23 | 74.68 | 56.4 |
-| core | rin_1g5_ohm | 62.01 | 64.44 | 62.22 | 55.65 |
-| core | drop_rail_bias_mv | 4.449 | 3.964 | 3.083 | 6.195 |
-| core | drop_rail_buffer_mv | 4.609 | 4.167 | 4.25 | 5.152 |
-| core | drop_rail_stage1_mv | 2.256 | 1.938 | 1.393 | 3.314 |
-| core | drop_rail_stage2_mv | 5.337 | 4.847 | 4.965 | 5.926 |
-| core | drop_vdd_bias_mv | 6.096 | 5.406 | 4.185 | 8.555 |
-| core | drop_vdd_buffer_mv | 12.11 | 11.37 | 11.53 | 13.28 |
-| core | drop_vdd_stage1_mv | 3.726 | 3.193 | 2.287 | 5.484 |
-| core | drop_vdd_stage2_mv | 5.337 | 4.847 | 4.965 | 5.926 |
-| core | rise_vss_bias_mv | 7.567 | 6.909 | 5.165 | 10.6 |
-| core | rise_vss_buffer_mv | 6.269 | 5.632 | 5.694 | 7.095 |
-| core | rise_vss_stage1_mv | 1.969 | 1.69 | 1.221 | 2.887 |
-| core | rise_vss_stage2_mv | 3.769 | 3.434 | 3.519 | 4.175 |
-| core | src1_replica_mv | 1.057 | 1.042 | 0.9001 | 1.324 |
-| core | src1_replica_abs_mv | 1.057 | 1.042 | 0.9001 | 1.324 |
-| core_noise | nf_max_db | - | 6.66 | - | - |
-| core_noise | nf_1g_db | - | 6.003 | - | - |
+the crossings of the specification's ranges. Every figure that each bench
+printed at each corner is listed in appendix A of the datasheet, which `make
+datasheet` generates from the sign-off runs.
 
 ## 3. Use
 
@@ -343,7 +178,7 @@ The following table lists where each part lives.
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, with the reasons for each size |
-| `layout/` | the core's gdstk layout script with its supply network, the finger merge for extracted netlists, the layout picture |
+| `layout/` | the core's gdstk layout: the shared drawing primitives (`primitives.py`), one script a cell (`chivra_stage1.py`, `chivra_stage2.py`, `chivra_buffer.py`, `chivra_bias.py`, and `chivra_core.py` for the top with its supply network), the entry point that writes the GDS (`chivra_layout.py`), the finger merge for extracted netlists and the layout picture |
 | `views/` | the core's LEF abstract (`chivra.lef`, generated by `views/lef.py` with Magic from the built GDS and held equal to the rebuilt one) |
 | `rtl/` | the duty-cycle controller `chivra_duty.sv`, its self-checking testbench and reset test in `rtl/tb/` |
 | `flow/` | the controller's stock OpenROAD flow on sky130hd (`flow/run.sh`) with its configuration and constraints |
