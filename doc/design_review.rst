@@ -379,7 +379,7 @@ The following table lists the findings.
      - Long listen transients at tt and the limiting corner only; RC power from a converged operating
        point.
      - CI wall time recorded in the README.
-     - 20 minutes 50 seconds on 8 cores (124 CPU minutes) with the RC core and without the listen mode; the core's configuration runs beside the
+     - 19 minutes 3 seconds on 8 cores at 671b379 (20 minutes 50 seconds and 124 CPU minutes at 49cdba4) with the RC core and without the listen mode; the core's configuration runs beside the
        others because its extraction takes about 12 minutes on one core.
    * - 40
      - The views leave out LP, and no check of an analog configuration reads the Liberty or the

@@ -160,12 +160,11 @@ minutes on one core, beside the others), and prints the pending list and
 every bench figure. After a sign-off run, `make datasheet` regenerates
 the datasheet's tables and curves from it. CI runs `.ci/run`, which checks
 for the tools and calls `make test`. The whole of `.ci/run` on a fresh clone
-with an empty HOME took 20 minutes 50 seconds of wall time on 8 cores (run of
-2026-12-21 at commit 49cdba4, 124 CPU minutes). In it `signoff run
-signoff/chivra.toml` reported 16 minutes for its benches and 2.4 minutes for
-its three planted faults, and `signoff run signoff/chivra_core.toml`, beside
-it, 14 minutes for its extraction with resistance and 18 minutes for its
-benches.
+with an empty HOME took 19 minutes 3 seconds of wall time on 8 cores (run of
+2026-12-21 at commit 671b379). In it `signoff run signoff/chivra.toml`
+reported 13.5 minutes for its benches and 2.4 minutes for its three planted
+faults, and `signoff run signoff/chivra_core.toml`, beside it, 13.2 minutes
+for its extraction with resistance and 17.8 minutes for its benches.
 
 Two runs stay outside CI and are recorded in the design review: `make review`
 (device margins on the schematic at every corner) and `make crossings` (the
