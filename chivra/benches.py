@@ -205,11 +205,21 @@ def compression_curve(time, amplitude, output):
 
 def p1db(folder, log):
     time, (amplitude, output, drain1, drain2, rfout) = real_columns(measure.load(folder / "p1db.dat"), 5)
+    _, (output_ac,) = complex_columns(measure.load(folder / "p1db_ac.dat"), 1)
     powers, gains = compression_curve(time, amplitude, output)
     if len(powers) < 8:
         raise MeasureError(f"found {len(powers)} tone levels, expected at least 8")
-    point = measure.compression_point(powers, gains, gains[0])
-    return {"ip1db_dbm": point, "gain_small_db": gains[0], "gain_last_db": gains[-1]}
+    gain_ac = float(db(2 * output_ac[0]))
+    point = measure.compression_point(powers, gains, small_signal_reference(gains[0], gain_ac))
+    return {"ip1db_dbm": point, "gain_small_db": gains[0], "gain_ac_db": gain_ac, "gain_last_db": gains[-1]}
+
+
+def small_signal_reference(gain_first_db, gain_ac_db, tolerance_db=0.05):
+    """The lowest level's gain, which must be the AC gain: a compressed reference moves the point up."""
+    if abs(gain_first_db - gain_ac_db) > tolerance_db:
+        raise MeasureError(f"lowest tone level reads {gain_first_db:.3f} dB against the AC gain of "
+                           f"{gain_ac_db:.3f} dB: it is not small-signal")
+    return gain_first_db
 
 
 def power(folder, log):
