@@ -82,8 +82,8 @@ XMB2V   VB2        vr_mirror    VDD          VDD  sky130_fd_pr__pfet_01v8     W=
 XM4R    VB2        VCAS2        m3_drain     VSS  sky130_fd_pr__nfet_01v8     W=1.33   L=0.15  nf=1  ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 * replica of M3, W 240/60, 12.5 uA/um at L 0.18 (tt table)
 XM3R    m3_drain   VB2          m3_source    VSS  sky130_fd_pr__nfet_01v8     W=4      L=0.18  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 60 x R_S3 with the same head-to-body ratio, 1.8 kohm
-XRS3R   m3_source  VSS          VSS               sky130_fd_pr__res_high_po   w=0.667  l=2.43
+* 60 x R_S3 with the same head-to-body ratio, 2.1 kohm
+XRS3R   m3_source  VSS          VSS               sky130_fd_pr__res_high_po   w=0.667  l=2.92
 XMB2D   VB2        en_bar       VSS          VSS  sky130_fd_pr__nfet_01v8     W=1      L=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 pF decap, bottom plate on VSS
 XCB2    VB2        VSS                            sky130_fd_pr__cap_mim_m3_1  w=31.6   l=31.6

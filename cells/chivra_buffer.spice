@@ -9,8 +9,9 @@
 XHDR3  DH     ENB_RF  VDD    VDD   sky130_fd_pr__pfet_01v8  W=1600  L=0.25  nf=80  ad=232   as=237.8  pd=1623.2  ps=1663.78
 
 * follower
-* 5 mA at 16.7 uA/um: gm/ID 11.6, fT 41 GHz (tt table)
-XM5    DH     D2      RFOUT  VSS   sky130_fd_pr__nfet_01v8  W=300   L=0.15  nf=30  ad=43.5  as=46.4   pd=308.7   ps=329.28
+* 5 mA at 12.5 uA/um: gm/ID 12.6, fT 35 GHz (tt table). Wide for the gain into
+* 50 ohm, so that stage 2 swings less for the same output.
+XM5    DH     D2      RFOUT  VSS   sky130_fd_pr__nfet_01v8  W=400   L=0.15  nf=40  ad=58    as=60.9   pd=411.6   ps=432.18
 
 * tail
 * 5 mA at 8.3 uA/um: gm/ID 10.5, gm/gds 103 (tt table), wide for V_DSsat near 0.15 V

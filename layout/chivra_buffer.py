@@ -13,7 +13,7 @@ def draw():
 
     # sizes, as in cells/chivra_buffer.spice
     hdr3_w, hdr3_l, hdr3_nf = 1600, 0.25, 80
-    m5_w, m5_l, m5_nf = 300, 0.15, 30
+    m5_w, m5_l, m5_nf = 400, 0.15, 40
     m6_w, m6_l, m6_nf = 600, 0.5, 60
     rs6_w, rs6_l = 30.0, 0.58
     current_ma = 5.0

@@ -16,9 +16,9 @@ def draw():
     cc_side = 38.7
     rb2_w, rb2_l = 1.0, 20.3
     m3_w, m3_l, m3_nf = 240, 0.18, 24
-    rs3_w, rs3_l = 40.0, 2.43
+    rs3_w, rs3_l = 40.0, 2.92
     m4_w, m4_l, m4_nf = 80, 0.15, 8
-    rl2_w, rl2_l = 12.0, 2.1
+    rl2_w, rl2_l = 12.0, 2.31
     current_ma = 3.0
     rail = 1.5
     base = rail + 1.5
