@@ -76,7 +76,7 @@ crossings:
 RUN_LABEL ?= $(shell date -u +%Y-%m-%d)
 datasheet:
 	$(PYTHON) -m chivra.datasheet build/signoff/chivra/spec build/signoff/chivra_core/spec \
-	    build/gds/chivra_supply.csv "$(RUN_LABEL)" doc/datasheet
+	    build/signoff/chivra_schematic/spec build/gds/chivra_supply.csv "$(RUN_LABEL)" doc/datasheet
 	$(PYTHON) -m chivra.plots build/signoff/chivra/spec doc/images
 
 # every configuration, whole, then what stays open and every bench figure. The

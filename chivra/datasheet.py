@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
 # chivra/datasheet.py : datasheet tables from sign-off runs
 # ----------------------------------------------------------------------------
-"""Usage: python3 -m chivra.datasheet RUN CORE SUPPLY LABEL OUT
+"""Usage: python3 -m chivra.datasheet RUN CORE SCHEMATIC SUPPLY LABEL OUT
 
 RUN is the spec folder of a sign-off run of signoff/chivra.toml, CORE that of
-signoff/chivra_core.toml, SUPPLY the supply network table that the layout
-script writes beside the core's GDS, LABEL the words that name the run in the
-tables (for example "2026-12-21, signoff run"), and OUT the folder that
-receives characteristics.rst, budget.rst, controller.rst, supply.rst and
-figures.rst (every bench figure, for the appendix).
+signoff/chivra_core.toml, SCHEMATIC that of signoff/chivra_schematic.toml,
+SUPPLY the supply network table that the layout script writes beside the
+core's GDS, LABEL the words that name the run in the tables (for example
+"2026-12-21, signoff run"), and OUT the folder that receives
+characteristics.rst, budget.rst, controller.rst, supply.rst and figures.rst
+(every bench figure, for the appendix).
 Exits non-zero when a figure is missing, so that no table is written with a gap.
 """
 import csv
@@ -44,6 +45,7 @@ CHARACTERISTICS = [
      "extracted"),
     ("Noise figure, greatest in band", "0.2 to 1.5 GHz", "noise", "nf_max_db", "dB", "<= 5", "extracted"),
     ("Noise figure", "1 GHz", "noise", "nf_1g_db", "dB", "", "extracted"),
+    ("Input 1 dB compression", "1 GHz", "p1db", "ip1db_dbm", "dBm", ">= -20", "schematic"),
     ("Input 1 dB compression", "1 GHz", "p1db", "ip1db_dbm", "dBm", ">= -20", "extracted"),
     ("Input third-order intercept", "1 GHz", "model", "iip3_model_dbm", "dBm", "", "model"),
     ("Active power", "EN high", "power", "p_active_mw", "mW", "<= 25 at tt", "extracted"),
@@ -92,8 +94,8 @@ def figures(folder):
     return {name: float(value) for name, value in found.items()}
 
 
-def corner_values(run, core, bench, name):
-    root = core if bench in CORE_BENCHES else run
+def corner_values(run, core, bench, name, schematic=None):
+    root = core if bench in CORE_BENCHES else schematic if schematic else run
     values = {}
     for corner in CORE_CORNERS if bench in CORE_BENCHES else CORNERS:
         table = figures(root / bench / corner)
@@ -126,10 +128,10 @@ def banner(name, label):
             ".. Do not edit; rerun the generator on a new run.\n\n")
 
 
-def characteristics(run, core, label):
+def characteristics(run, core, schematic, label):
     rows = []
     for parameter, conditions, bench, name, unit, limit, source in CHARACTERISTICS:
-        values = corner_values(run, core, bench, name)
+        values = corner_values(run, core, bench, name, schematic if source == "schematic" else None)
         low = min(values, key=values.get)
         high = max(values, key=values.get)
         rows.append([parameter, conditions or "", f"{number(values[low])} ({low})", number(values["tt"]),
@@ -223,12 +225,13 @@ def bench_figures(run, core, label):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) != 6:
         print(__doc__, file=sys.stderr)
         return 2
-    run, core, table, label, out = Path(argv[0]), Path(argv[1]), Path(argv[2]), argv[3], Path(argv[4])
+    run, core, schematic, table = (Path(argument) for argument in argv[:4])
+    label, out = argv[4], Path(argv[5])
     try:
-        tables = {"characteristics.rst": characteristics(run, core, label),
+        tables = {"characteristics.rst": characteristics(run, core, schematic, label),
                   "controller.rst": controller(run, label),
                   "budget.rst": budget(run, label),
                   "supply.rst": supply(core, table, label),

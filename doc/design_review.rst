@@ -18,16 +18,19 @@ waveforms and by runs with one change each on copies, and findings 36 to 40
 from the review of the supply network, the delivered views and the listen
 mode by one reader given only the specification, the plan and the measured
 figures. Each finding below is a failing case
-that the reader worked by hand. The table gives its severity (A blocks a row,
+that the reader worked by hand. Finding 53 is a bench fault found later by a
+rerun of the p1db bench, and findings 41 to 52, on the core extracted with
+resistance, enter the table with the redraw that they cover. The table gives its severity (A blocks a row,
 B risks a row, C minor), the fix taken into the plan, the test or run that
 covers it, and what that run gave.
 
-Unless a line says otherwise, findings 1 to 31 quote the run of 2026-12-20 of
-``signoff run signoff/chivra.toml`` and findings 32 to 40 the release run of
-2026-12-21 (``signoff run signoff/chivra.toml --release``) and ``signoff run
-signoff/chivra_core.toml`` of the same day, on the extracted leaves (every leaf drawn,
-extracted for capacitance and simulated with its fingers merged), printed per
-corner by ``python3 -m chivra.figures``. Device margins come from the review
+Unless a line says otherwise, the results quote the release run of
+2026-12-21 at commit 3758c7f (``signoff run signoff/chivra.toml --release``),
+``signoff run signoff/chivra_core.toml`` and ``signoff run
+signoff/chivra_schematic.toml`` of the same tree, on the extracted leaves
+(every leaf drawn, extracted for capacitance and simulated with its fingers
+merged) unless they name the schematic, printed per corner by ``python3 -m
+chivra.figures``. Device margins come from the review
 bench on the schematic (``make review``, section 3), because device probes
 need the schematic's device names. Figures of the first cut, for findings
 that the revision did not touch, come from the first cut's schematic run and
@@ -56,7 +59,7 @@ The following table lists the findings.
        beside it, finding 24).
      - power bench: per-block supply current and stage 1 operating point.
      - First cut: 23.9 mW at tt. R_DC was replaced by src1 in revision 1 (findings 19 and 20). Now
-       tt: 5.17, 3.18, 5.02 and 0.36 mA in stage 1, stage 2, follower and bias; 24.72 mW. Stage 1:
+       tt: 5.17, 3.18, 5.03 and 0.36 mA in stage 1, stage 2, follower and bias; 24.72 mW. Stage 1:
        V_GS1 0.743 V, V_DS1 0.321 V; gm1 76.2 mS on the schematic.
    * - 2
      - The noise budget used R_s/R_F for the feedback resistor; the exact term is three times larger and
@@ -66,23 +69,24 @@ The following table lists the findings.
      - noise bench: each group's term of F-1 at 1 GHz (f_m1_1g, f_rf_1g, f_stage2_1g and others).
      - First cut: 5.63 dB at ss_hot, pending after four attempts. After revision 1 and five more
        attempts: 4.40, 5.31, 4.02, 5.03 and 3.47 dB at tt, ss_hot, ss_cold, ff_hot and ff_cold on
-       the extracted leaves; the row stays pending (finding 21).
+       the extracted leaves, and 4.44, 5.36, 4.06, 5.07 and 3.53 dB since finding 53; the row stays
+       pending (finding 21).
    * - 3
      - Constant-gm currents fall to 0.55 to 0.7 of typical at ss_cold, starving stage 2 and the tail where
        compression is worst.
      - A
      - Stage 2 and the tail fed from branches that mix the core current with a V_GS/R current.
      - power bench at every corner (i_stage2_ma, i_buffer_ma); p1db at ss_cold.
-     - Stage 2 2.95 to 3.64 mA and follower 4.53 to 5.66 mA against 3.18 and 5.02 mA at tt (within
-       -7% and +14%). Input P1dB at ss_cold -19.82 dBm. At -20 dBm M3 keeps at least 0.65 mA and M5
-       at least 1.14 mA (review bench, ss_cold).
+     - Stage 2 2.95 to 3.63 mA and follower 4.53 to 5.66 mA against 3.18 and 5.03 mA at tt (within
+       -7% and +14%). Input P1dB at ss_cold -19.68 dBm (-19.82 dBm on the schematic). At -20 dBm M3
+       keeps at least 0.75 mA and M5 at least 1.17 mA (review bench, ss_cold).
    * - 4
      - Stage 2 at 1.5 mA cuts off near -22 dBm, and a larger R_L2 drops S21 at 1.5 GHz to 10 dB at ss_hot.
      - A
      - I2 3 mA, C at D2 at most 0.3 pF, tail 5 mA.
      - sparam bench: D1 to D2 response (d2_pole_ghz, stage2_gain_1g_db); p1db at tt and ff_cold.
-     - D2 pole 5.6 GHz at tt and 4.7 GHz at ss_hot. Stage 2 gain 2.36 dB at tt and 1.58 dB at ff_hot,
-       below the plan's 3 to 4 dB (pending). P1dB -18.67 dBm at tt and -18.34 dBm at ff_cold.
+     - D2 pole 4.5 GHz at tt and 3.8 GHz at ss_hot. Stage 2 gain 2.17 dB at tt and 1.46 dB at ff_hot,
+       below the plan's 3 to 4 dB (pending). P1dB -18.41 dBm at tt and -18.04 dBm at ff_cold.
    * - 5
      - D1's room is about M1's threshold; at ff_hot a -20 dBm swing leaves M1 or M2 in triode.
      - A
@@ -91,7 +95,7 @@ The following table lists the findings.
        lowest point under -20 dBm.
      - Review bench on the schematic: M1 at least 115 mV (ff_hot) and M2 at least 47 mV (ss_hot) above
        V_DSsat at D1's lowest point. M2 misses the plan's 50 mV by 3 mV at ss_hot; the P1dB row is
-       met there (-19.60 dBm).
+       met there (-19.45 dBm).
    * - 6
      - At ss_hot R_in reaches 69 ohm and a wide M1 with the Cin bottom plate gives 1.2 to 1.6 pF, so
        S11 is -7.3 to -9 dB.
@@ -99,7 +103,7 @@ The following table lists the findings.
      - One bound of 1.2 pF on the shunt at G1 and RFIN together.
      - sparam bench (rin_1g_ohm) at every corner; review bench (M1's cgg); extraction of stage 1.
      - M1 cgg 574 fF at tt (596 fF at ff_cold). Extracted RFIN 0.58 pF and G1 0.10 pF to other nets,
-       so the shunt is about 1.26 pF, over the bound (finding 24). R_in at 1 GHz 42.4 to 60.7 ohm.
+       so the shunt is about 1.26 pF, over the bound (finding 24). R_in at 1 GHz 42.3 to 60.4 ohm.
        S11 -8.17 dB at ss_cold, within the row and outside the plan's -9.5 dB (pending).
    * - 7
      - The top cell held the wiring between blocks but was never listed, so a swap of two bias lines
@@ -134,30 +138,30 @@ The following table lists the findings.
      - Wake bench with a 31 ns EN gap after a burst, at ss_cold and ff_hot.
      - Wake bench, second copy at every corner: ENB_RF falls 168.2 ns after the second EN edge at
        ss_cold and 92.6 ns at ff_hot, as after a long power-down, and the wake after the gap is at
-       most 343.5 ns (ss_hot).
+       most 344.5 ns (ss_hot).
    * - 11
      - Charge is not held through a wake: the tail discharges the 1 nF block while hdr3 is off, and a
        large R_B2 C_c makes the interstage recovery 340 ns.
      - C
      - VTAIL released with the headers; R_B2 C_c 15 to 25 ns; wake budget as a sequence.
      - wake bench at every corner.
-     - Wake 260.5 ns at tt and 348.5 ns at ss_hot; ENB_RF falls 124 ns after EN at tt and 166 ns at
+     - Wake 261.5 ns at tt and 348.5 ns at ss_hot; ENB_RF falls 124 ns after EN at tt and 166 ns at
        ss_cold. V(RFOUT) at the ENB_RF edge is -0.03 to 0.47 V. R_B2 C_c is 17 to 27 ns with C_c 3 pF
        and R_B2 7 kohm.
    * - 12
      - 1 GHz transients over 1 us, a stepped P1dB and fault reruns can exceed 30 minutes of CI.
      - B
-     - CPU budget per bench; P1dB settles once, then 11 levels of 20 ns.
+     - CPU budget per bench; P1dB settles once at -40 dBm, then 18 levels of 20 ns.
      - Wall time of the whole sign-off run.
-     - 8 minutes 16 seconds on 8 cores, 48 CPU minutes, for ``signoff/chivra.toml`` on the extracted
-       leaves with the start-up fault. Magic's netlists, with one device per finger, made p1db and
+     - 8 minutes 5 seconds on 8 cores for ``signoff/chivra.toml`` on the extracted leaves with its
+       three planted faults, beside the core's configuration. Magic's netlists, with one device per finger, made p1db and
        wake seven times slower, so the fingers are merged before simulation.
    * - 13
      - Rollett K of the whole chain cannot reveal a poor stage 1 loop.
      - B
      - Locked row on the stage 1 loop phase margin.
      - loop bench: Middlebrook double injection across RF with the input open.
-     - 69.2 deg at tt, 66.7 deg at ss_hot, 71.0 deg at ff_cold.
+     - 69.4 deg at tt, 66.9 deg at ss_hot, 71.2 deg at ff_cold.
    * - 14
      - A 6 dB pad read at 27 C gives 6.13 dB, outside 0.1 dB.
      - C
@@ -171,14 +175,15 @@ The following table lists the findings.
      - C
      - Rule dropped; tail within 15% of 5 mA and the follower's own 1 dB point checked.
      - power bench (tail current); follower block testbench.
-     - Tail 4.53 to 5.66 mA. M5's least current at -20 dBm is 1.14 mA (review bench, ss_cold).
+     - Tail 4.53 to 5.66 mA. M5's least current at -20 dBm is 1.17 mA (review bench, ss_cold).
    * - 16
      - Logic rows are locked though the requirements name only analog blocks.
      - C
      - Kept: the duty-cycle controller is the IP's listen schedule.
      - logic and flow benches; burst bench with EN from the controller under d_cosim at every corner.
-     - No failed check in 1,158,998, no unknown output after reset; flow routed with no violation,
-       worst slack 0.191 ns (slow) and 0.283 ns (fast); burst tone gain at least 13.02 dB (ff_hot).
+     - No failed check in 2,323,050 over both clocks, no unknown output after reset; flow routed with
+       no violation, worst slack 0.208 ns (slow) and 0.283 ns (fast); burst tone gain at least
+       13.10 dB (ff_hot).
    * - 17
      - Power-down current read a few microseconds after a burst sees headers with only 0.6 to 1 V across
        them, while a long off time discharges the nodes and puts the whole supply across them.
@@ -194,14 +199,15 @@ The following table lists the findings.
      - Settings sampled at the start of a period; run low drops both outputs and clears the counter.
      - Controller testbench changing every setting and dropping run inside the lead and the window;
        planted fault ``rx_valid_early``.
-     - No failed check; the planted fault (rx_valid one cycle early) gives 2,104 failed checks.
+     - No failed check; the planted fault (rx_valid one cycle early) gives 5,205 failed checks over
+       both clocks.
    * - 19
      - Active power at tt: the other blocks draw 8.41 mA and the VP1 branch I1/50, so the row fails
        above an I1 of 5.37 mA; the follower cannot give current back.
      - A
      - I1 about 5.1 mA with the branch at 1:100; power re-summed.
      - power bench at tt, each cell's current.
-     - 24.72 mW at tt: stage 1 5.17, stage 2 3.18, follower 5.02, bias 0.36 mA. The VP1 branch is 112
+     - 24.72 mW at tt: stage 1 5.17, stage 2 3.18, follower 5.03, bias 0.36 mA. The VP1 branch is 112
        uA of the bias (review bench), because its loop runs one leg at twice the other (finding 30).
    * - 20
      - With gm1 near 81 mS, R_L1 of 115 to 132 ohm leaves src1 54 to 143 mV at ss_cold against the 0.14
@@ -221,7 +227,8 @@ The following table lists the findings.
      - noise bench: each group's term at 0.2, 1 and 1.5 GHz (M1, its flicker, R_F, R_L1, src1 with its
        branch, the rest of each block).
      - Five recorded attempts on revision 1 (design note on the noise figure). Best schematic figure
-       5.03 dB at ss_hot; extracted 5.31 dB at ss_hot and 5.03 dB at ff_hot, both at 1.5 GHz. Pending.
+       5.03 dB at ss_hot; extracted 5.31 dB at ss_hot and 5.03 dB at ff_hot, both at 1.5 GHz, and
+       5.36 and 5.07 dB with stage 2's degeneration of finding 53. Pending.
    * - 22
      - src1's noise through the branch mirror, filtered only by C_D, gives a term of 0.33 at ff_hot and
        0.2 GHz.
@@ -239,7 +246,7 @@ The following table lists the findings.
      - The branch holds gm1 R_L1 (M1 replica in a constant-gm loop with res_high_po), so I1 falls at
        ss_cold.
      - p1db at ss_cold; review bench (M3's least current).
-     - I1 3.19 mA at ss_cold, S21 14.41 dB there. P1dB -19.82 dBm at ss_cold; M3 keeps at least 0.65 mA
+     - I1 3.19 mA at ss_cold, S21 14.20 dB there. P1dB -19.68 dBm at ss_cold; M3 keeps at least 0.75 mA
        at -20 dBm.
    * - 24
      - Revision 2: the C_D move was credited with 0.19 pF, but the exposed plate meets the substrate;
@@ -248,7 +255,7 @@ The following table lists the findings.
      - C_D beside the array; R_F 380 ohm; R_L1 135 ohm with XRQL at 160 R_L1.
      - extraction of stage 1; sparam on the extracted leaves at every corner.
      - RFIN 0.58 pF and G1 0.10 pF to other nets after the move (0.77 and 0.11 pF before). S11 -8.17 dB
-       at ss_cold and -8.62 dB at ss_hot: the row is met by 0.17 dB, the plan's -9.5 dB is missed
+       at ss_cold and -8.63 dB at ss_hot: the row is met by 0.17 dB, the plan's -9.5 dB is missed
        (pending).
    * - 25
      - NF fails and both revision-2 changes raise it: R_F 380 ohm lowers A1, and the extracted input
@@ -257,7 +264,7 @@ The following table lists the findings.
      - None within the power row; pending with its best figure.
      - noise on the extracted leaves at every corner.
      - 5.31 dB at ss_hot and 5.03 dB at ff_hot (extracted), against 5.03 and 4.83 dB on the schematic
-       before the change. Pending.
+       before the change, and 5.36 and 5.07 dB since finding 53. Pending.
    * - 26
      - S21 at slow transistors with low resistors falls to about 10.4 dB, because stage 1's gain rests
        on R_F alone.
@@ -276,10 +283,10 @@ The following table lists the findings.
    * - 28
      - Input P1dB has 0.1 dB of margin at ss_cold, with M3's signal current above its bias at -20 dBm.
      - B
-     - None taken: noise, P1dB and power pull against each other with no margin left.
-     - p1db on the extracted leaves; review bench (M3's least current).
-     - -19.82 dBm at ss_cold (0.18 dB margin); M3 keeps 0.65 mA at -20 dBm, so it does not cut off. Not
-       run under mismatch.
+     - More degeneration in stage 2 and a wider follower (finding 53), for 0.04 dB of noise figure.
+     - p1db on the schematic and on the extracted leaves; review bench (M3's least current).
+     - -19.82 dBm on the schematic and -19.68 dBm extracted at ss_cold; M3 keeps 0.75 mA at -20 dBm, so
+       it does not cut off. Not run under mismatch.
    * - 29
      - Plan bounds are exceeded without a new budget, and power has 0.07 mW of margin.
      - B
@@ -315,8 +322,8 @@ The following table lists the findings.
        tap over src1. The core is extracted with resistance in its own configuration.
      - ``signoff/chivra_core.toml`` (parasitics rc): power at tt, S21 and S11 over the band at ss_cold,
        ss_hot and ff_hot, S21 at 1 GHz, drops printed at every corner.
-     - Power at tt 24.61 mW. S21 least 12.06 dB (ff_hot). S11 -7.99 dB at ss_cold, 0.01 dB
-       short (pending). At ff_hot the drop from the VDD pin to the blocks' rails is 3.3 to 6.2 mV and
+     - Power at tt 24.61 mW. S21 least 12.03 dB (ff_hot). S11 -8.04 dB at ss_cold. At ff_hot the
+       drop from the VDD pin to the blocks' rails is 3.3 to 6.2 mV and
        src1's source sits 1.3 mV from its replica's.
    * - 33
      - The model turns each block's supply current on with its gain's delay, but the currents rise
@@ -328,8 +335,8 @@ The following table lists the findings.
        charge over the window.
      - model bench: energy per wake from the model against the whole circuit's integrated supply
        current over 800 ns after EN (row ``model_wake_energy``, at most 5%).
-     - Error 0.087% at tt and 0.17% at worst (ff_hot); 16.78 against 16.77 nJ at tt. Average power at
-       1% duty 217.3 uW at tt (model).
+     - Error 0.078% at tt and 0.24% at worst (ff_hot); 16.76 against 16.74 nJ at tt. Average power at
+       1% duty 217.0 uW at tt (model).
    * - 34
      - The noise row at ss_hot: 4.75 dB on the schematic, 5.31 dB on the extracted leaves, and raising
        the hot-corner currents costs src1's saturation, input P1dB and the power row at tt.
@@ -337,8 +344,8 @@ The following table lists the findings.
      - None within the specification's input capacitor, power row and 1.62 V supply: the row is out of
        reach and names three records in the design notes. Work must not raise it.
      - noise on the extracted leaves at every corner; the hot-current runs of record 3 on copies.
-     - 5.32 dB at ss_hot and 5.03 dB at ff_hot (the band's 1.5 GHz end, now swept exactly, adds
-       0.004 dB). src1 30% wider: 5.13 dB at ss_hot, input P1dB -20.31 dBm at ss_cold, 26.54 mW at tt;
+     - 5.36 dB at ss_hot and 5.07 dB at ff_hot, 0.04 dB above the best kept design's, for the
+       input P1dB (finding 53). src1 30% wider: 5.13 dB at ss_hot, input P1dB -20.31 dBm at ss_cold, 26.54 mW at tt;
        0.023 to 0.024 dB per percent of stage 1 current. Printed as unmet.
    * - 35
      - The least lead of 12 cycles is 375 ns at 32 MHz but 240 ns at the 50 MHz of the sign-off, so
@@ -363,9 +370,9 @@ The following table lists the findings.
      - No supply metal over the array; the bands stop 1.28 um below its plates. The core's
        configuration holds S11 at three corners and prints the noise figure at ss_hot.
      - ``signoff/chivra_core.toml``: S11 over the band at ss_cold, ss_hot and ff_hot.
-     - S11 -7.99 dB at ss_cold, -8.19 dB at ss_hot. The remaining loss against the leaves comes
+     - S11 -8.04 dB at ss_cold, -8.25 dB at ss_hot. The remaining loss against the leaves comes
        from M2's gate access and the devices' contacts, not from metal over the array (design note on
-       the core extracted with resistance). Noise figure at ss_hot 6.66 dB on this core (stretch).
+       the core extracted with resistance). Noise figure at ss_hot 6.68 dB on this core (stretch).
    * - 38
      - Listen S21 at ff_hot has no corner margin against a 9 dB target.
      - B
@@ -390,12 +397,19 @@ The following table lists the findings.
      - rebuilt check of the core's configuration; ``tests/test_views.py``.
      - The LEF (five pins, supply pins on met5) passes the lef and rebuilt checks and its pin test. LP,
        the Liberty and the Verilog views wait for the listen mode and are pending.
+   * - 53
+     - p1db took its -30 dBm level, 0.09 dB compressed at ss_cold, as small-signal, and passed
+       -20.15 dBm as -19.94 dBm.
+     - A
+     - -40 dBm reference; R_S3 34, R_L2 98 ohm; M5 400 um.
+     - p1db on schematic and leaves.
+     - -19.82, -19.68 dBm (ss_cold).
 
 3. Device margins
 =================
 
 The following table gives the review bench's figures on the schematic at the
-five corners (``make review``, run of 2026-12-20). The margins are taken at
+five corners (``make review``, run of 2026-12-21). The margins are taken at
 D1's lowest point over the last 20 ns of a -20 dBm, 1 GHz tone, and the least
 currents over the same window.
 
@@ -457,30 +471,27 @@ currents over the same window.
      - 0.144
      - 0.212
    * - M3 least drain current (mA)
+     - 0.85
+     - 0.80
      - 0.75
-     - 0.71
-     - 0.65
-     - 1.13
-     - 0.86
+     - 1.22
+     - 0.97
    * - M5 least drain current (mA)
-     - 1.58
-     - 1.16
-     - 1.14
-     - 2.55
-     - 1.84
+     - 1.59
+     - 1.18
+     - 1.17
+     - 2.54
+     - 1.88
 
 4. Crossings
 ============
 
 The benches sparam, noise, loop, power, pd, startup, p1db and wake were run
 once outside CI at six corners where the specification's ranges cross, on the
-extracted leaves (``make crossings``, run of 2026-12-20, 7 minutes 52 seconds
+extracted leaves (``make crossings``, run of 2026-12-21, 3 minutes 30 seconds
 on 8 cores). The corners are defined in ``benches/crossings.toml``. The table
 below is the output of ``python3 -m chivra.crossings`` after that run, with
-the stretch rows and the rows bound to one corner left out. At ss_cold_hv and
-ff_cold_rchigh the pd figures were refused as printed in the wrong unit
-(0.47 nA and 0.91 nA); ``as_printed`` was then set for ``i_pd_ua`` and a rerun
-of pd alone met ``i_pd_corners`` at both.
+the stretch rows and the rows bound to one corner left out.
 
 .. list-table::
    :header-rows: 1
@@ -496,35 +507,35 @@ of pd alone met ``i_pd_corners`` at both.
    * - s21
      - at least 12 dB
      - 11.02 (missed)
-     - 16.2 (met)
-     - 13.1 (met)
-     - 12.52 (met)
-     - 13.31 (met)
-     - 15.84 (met)
+     - 16 (met)
+     - 12.99 (met)
+     - 12.53 (met)
+     - 13.24 (met)
+     - 15.59 (met)
    * - nf
      - at most 5 dB
-     - 5.662 (missed)
-     - 3.481 (met)
-     - 3.963 (met)
-     - 5.26 (missed)
-     - 3.86 (met)
-     - 3.338 (met)
+     - 5.706 (missed)
+     - 3.518 (met)
+     - 4.022 (met)
+     - 5.304 (missed)
+     - 3.921 (met)
+     - 3.38 (met)
    * - s11
      - at most -8 dB
-     - -9.205 (met)
+     - -9.179 (met)
      - -10.3 (met)
-     - -9.917 (met)
-     - -11.55 (met)
-     - -11.45 (met)
-     - -9.361 (met)
+     - -9.881 (met)
+     - -11.51 (met)
+     - -11.41 (met)
+     - -9.344 (met)
    * - ip1db
      - at least -20 dBm
-     - -16.7 (met)
-     - -20.04 (missed)
-     - -18.27 (met)
-     - -17.83 (met)
+     - -16.5 (met)
+     - -19.85 (met)
      - -18.04 (met)
-     - -21.07 (missed)
+     - -17.68 (met)
+     - -17.83 (met)
+     - -21.14 (missed)
    * - wake
      - at most 500 ns
      - 225.5 (met)
@@ -532,31 +543,31 @@ of pd alone met ``i_pd_corners`` at both.
      - 213.5 (met)
      - 243.5 (met)
      - 221.5 (met)
-     - 293.5 (met)
+     - 294.5 (met)
    * - stability_k
      - at least 1
-     - 534.9 (met)
-     - 410.6 (met)
-     - 399 (met)
-     - 666 (met)
-     - 552.1 (met)
-     - 305.6 (met)
+     - 485.9 (met)
+     - 389.6 (met)
+     - 369.5 (met)
+     - 596.4 (met)
+     - 503.9 (met)
+     - 292.7 (met)
    * - stability_delta
      - at most 1
-     - 0.802 (met)
-     - 0.8015 (met)
-     - 0.7716 (met)
-     - 0.8009 (met)
-     - 0.7881 (met)
-     - 0.7981 (met)
+     - 0.812 (met)
+     - 0.8109 (met)
+     - 0.7857 (met)
+     - 0.8075 (met)
+     - 0.7968 (met)
+     - 0.8116 (met)
    * - stability_pm
      - at least 45 deg
-     - 75.74 (met)
-     - 65.56 (met)
-     - 74.95 (met)
-     - 68.39 (met)
-     - 69.76 (met)
-     - 70.32 (met)
+     - 75.92 (met)
+     - 65.79 (met)
+     - 75.14 (met)
+     - 68.58 (met)
+     - 69.96 (met)
+     - 70.54 (met)
    * - startup
      - at least 10 uA
      - 47.06 (met)
@@ -575,20 +586,19 @@ of pd alone met ``i_pd_corners`` at both.
      - 3.814 (met)
    * - i_pd_corners
      - at most 1 uA
-     - 0.016 (met)
-     - not run
-     - 0.002014 (met)
-     - 0.006535 (met)
-     - 0.002519 (met)
-     - not run
+     - 0.01518 (met)
+     - 0.0005121 (met)
+     - 0.003006 (met)
+     - 0.005714 (met)
+     - 0.002952 (met)
+     - 0.000244 (met)
 
-Five cases miss a row and are listed in the pending list, since their mend
+Three corners miss a row and are listed in the pending list, since their mend
 needs a stage whose gain does not rest on res_high_po alone:
 
-- ff_hot_lv (ff, 85 C, 1.62 V): S21 11.02 dB and NF 5.66 dB. The VP1 loop asks
+- ff_hot_lv (ff, 85 C, 1.62 V): S21 11.02 dB and NF 5.71 dB. The VP1 loop asks
   for 7.6 mA there, and src1 runs out of headroom at 1.62 V, so I1 and gm1 fall
   while R_F is at its low corner.
-- ss_hot_rclow: NF 5.26 dB, as at ss_hot.
-- ff_cold_rchigh and ss_cold_hv: input P1dB -21.07 dBm and -20.04 dBm, because
-  high resistors and fast or cold devices raise the gain to 15.8 and 16.2 dB.
-
+- ss_hot_rclow: NF 5.30 dB, as at ss_hot.
+- ff_cold_rchigh: input P1dB -21.14 dBm, because high resistors and cold fast
+  devices raise the gain to 16.3 dB.

@@ -40,10 +40,10 @@ drawn areas (`CELL.area_um2` from the LVS of `signoff run signoff/chivra_core.to
 | Cell | Ports | Contents | Area (um2) |
 |---|---|---|---|
 | chivra_stage1 | RFIN D1 VCAS1 VP1 VDD VSS | 80 pF MIM input coupling (55 units), M1, cascode M2, RF, R_L1, src1, 57 pF MOS decap C_D | 57,876 |
-| chivra_stage2 | D1 D2 VB2 VCAS2 VDD VSS | 3 pF MIM coupling C_c, R_B2, M3 with R_S3, cascode M4, R_L2 | 3,052 |
+| chivra_stage2 | D1 D2 VB2 VCAS2 VDD VSS | 3 pF MIM coupling C_c, R_B2, M3 with R_S3, cascode M4, R_L2 | 3,073 |
 | chivra_buffer | D2 RFOUT VTAIL ENB_RF VDD VSS | follower M5, drain header hdr3, tail M6 with R_S6 | 3,498 |
 | chivra_bias | EN ENB_RF VP1 VCAS1 VCAS2 VB2 VTAIL VDD VSS | EN buffer, constant-gm core with start-up, V_GS/R reference, VP1 loop with its filter and release switch, replica branches, RC and Schmitt delayed enable, pull-downs | 8,595 |
-| chivra | RFIN RFOUT EN VDD VSS | the four cells and their wiring | 79,155 |
+| chivra | RFIN RFOUT EN VDD VSS | the four cells and their wiring | 79,230 |
 
 The core layout below is drawn with gdstk by one script a cell in `layout/`,
 written to GDS by `layout/chivra_layout.py` and pictured by
@@ -54,68 +54,78 @@ written to GDS by `layout/chivra_layout.py` and pictured by
 ## 2. Results
 
 The following table gives the main figures of `signoff run
-signoff/chivra.toml --release` of 2026-12-21 on 8 cores (19 minutes 13
-seconds). Every leaf is drawn and simulated from its extracted netlist
-(capacitance only, fingers merged), with the top's wiring from
-`cells/chivra.spice`. Worst corner means the worst of tt, ss_hot, ss_cold,
-ff_hot and ff_cold. The rows on the whole core, extracted with resistance so
-that its supply network and top-level wiring are judged, come from `signoff
-run signoff/chivra_core.toml` of the same day at tt, ss_hot, ss_cold and
-ff_hot. Every band is swept in 25 MHz steps with both ends included. The
-datasheet (`doc/datasheet.rst`) gives the same figures with their least and
-greatest values, the typical curves, the block budget and the supply
-network.
+signoff/chivra.toml --release` of 2026-12-21 on 8 cores (8 minutes 5
+seconds, with the core's run beside it). Every leaf is drawn and simulated
+from its extracted netlist (capacitance only, fingers merged), with the top's
+wiring from `cells/chivra.spice`. Worst corner means the worst of tt, ss_hot,
+ss_cold, ff_hot and ff_cold. The input compression point is also judged on
+the schematic, the source that the specification states for it, by `signoff
+run signoff/chivra_schematic.toml` of the same day. The rows on the whole
+core, extracted with resistance so that its supply network and top-level
+wiring are judged, come from `signoff run signoff/chivra_core.toml` of the
+same day at tt, ss_hot, ss_cold and ff_hot. Every band is swept in 25 MHz
+steps with both ends included. The datasheet (`doc/datasheet.rst`) gives the
+same figures with their least and greatest values, the typical curves, the
+block budget and the supply network.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| S21, least over 0.1 to 1.5 GHz | at least 12 dB | 14.07 dB | 12.51 dB (ff_hot) | extracted leaves | met |
-| Noise figure, greatest over 0.2 to 1.5 GHz | at most 5 dB | 4.40 dB | 5.32 dB (ss_hot), 5.03 dB (ff_hot) | extracted leaves | out of reach, printed as unmet |
-| S11, greatest over 0.1 to 1.5 GHz | at most -8 dB | -10.22 dB | -8.14 dB (ss_cold) | extracted leaves | met |
-| Input 1 dB compression at 1 GHz | at least -20 dBm | -18.67 dBm | -19.82 dBm (ss_cold) | extracted leaves | met |
+| S21, least over 0.1 to 1.5 GHz | at least 12 dB | 13.97 dB | 12.52 dB (ff_hot) | extracted leaves | met |
+| Noise figure, greatest over 0.2 to 1.5 GHz | at most 5 dB | 4.44 dB | 5.36 dB (ss_hot), 5.07 dB (ff_hot) | extracted leaves | out of reach, printed as unmet |
+| S11, greatest over 0.1 to 1.5 GHz | at most -8 dB | -10.24 dB | -8.17 dB (ss_cold) | extracted leaves | met |
+| Input 1 dB compression at 1 GHz | at least -20 dBm | -18.41 dBm | -19.68 dBm (ss_cold) | extracted leaves | met |
+| Input 1 dB compression at 1 GHz (project row) | at least -20 dBm | -18.47 dBm | -19.82 dBm (ss_cold) | schematic | met |
 | Active power, EN high | at most 25 mW at tt | 24.72 mW | | extracted leaves | met |
-| Power-down supply current | at most 2 uA at ff_hot | 0.002 uA | 0.020 uA (ff_hot) | extracted leaves | met |
-| Wake-up to within 1 dB, -40 dBm tone | at most 500 ns | 260.5 ns | 348.5 ns (ss_hot) | extracted leaves | met |
-| Burst tone gain in the rx_valid window, EN from chivra_duty under d_cosim, 32 MHz | at least 12 dB | 14.63 dB | 13.01 dB (ff_hot) | extracted leaves | met |
+| Power-down supply current | at most 2 uA at ff_hot | 0.003 uA | 0.020 uA (ff_hot) | extracted leaves | met |
+| Wake-up to within 1 dB, -40 dBm tone | at most 500 ns | 261.5 ns | 348.5 ns (ss_hot) | extracted leaves | met |
+| Burst tone gain in the rx_valid window, EN from chivra_duty under d_cosim, 32 MHz | at least 12 dB | 14.63 dB | 13.10 dB (ff_hot) | extracted leaves | met |
 | Burst tone gain at 50 MHz, at ss_hot (project row) | at least 12 dB | | 14.77 dB (ss_hot) | extracted leaves | met |
-| Rollett K, least over 10 MHz to 20 GHz | at least 1 | 457 | 321 (ff_cold) | extracted leaves | met |
-| Rollett abs(Delta), greatest | at most 1 | 0.804 | 0.818 (ss_hot) | extracted leaves | met |
-| Stage 1 loop phase margin, input open | at least 45 deg | 69.2 deg | 66.7 deg (ss_hot) | extracted leaves | met |
+| Rollett K, least over 10 MHz to 20 GHz | at least 1 | 426 | 302 (ff_cold) | extracted leaves | met |
+| Rollett abs(Delta), greatest | at most 1 | 0.813 | 0.824 (ss_hot) | extracted leaves | met |
+| Stage 1 loop phase margin, input open | at least 45 deg | 69.4 deg | 66.9 deg (ss_hot) | extracted leaves | met |
 | Reference current after start-up, least of three cases | at least 10 uA | 35.4 uA | 23.3 uA (ss_cold) | extracted leaves | met |
 | Stage 1 current after start-up, least of three cases | at least 2 mA | 5.17 mA | 3.19 mA (ss_cold) | extracted leaves | met |
-| S21, 20 mismatch samples at tt | at least 12 dB | 13.41 dB (worst sample) | | extracted leaves | met |
-| Model against circuit, abs S21 error at 1 GHz | at most 0.5 dB | 0.009 dB | 0.030 dB (ss_hot) | model and extracted leaves | met |
-| Model against circuit, energy per wake over 800 ns (project row) | at most 5% | 0.09% | 0.17% (ff_hot) | model and extracted leaves | met |
+| S21, 20 mismatch samples at tt | at least 12 dB | 13.00 dB (worst sample) | | extracted leaves | met |
+| Model against circuit, abs S21 error at 1 GHz | at most 0.5 dB | 0.009 dB | 0.031 dB (ss_hot) | model and extracted leaves | met |
+| Model against circuit, energy per wake over 800 ns (project row) | at most 5% | 0.08% | 0.24% (ff_hot) | model and extracted leaves | met |
 | Controller testbench at 32 and 50 MHz: failed checks, checks made | 0, at least 100 | 0 of 2,323,050 | | RTL in Icarus | met |
 | Controller reset test: unknown outputs | 0 | 0 | | RTL in Icarus | met |
 | Controller flow on sky130hd at 50 MHz: violations, worst slack slow and fast (5% derate) | 0, at least 0 ns | 0, 0.208 ns, 0.283 ns | | routed netlist | met |
-| Noise figure at tt (stretch) | at most 3.5 dB | 4.40 dB | | extracted leaves | missed |
-| S11 at every corner (stretch) | at most -10 dB | -10.22 dB | -8.14 dB (ss_cold) | extracted leaves | missed |
+| Noise figure at tt (stretch) | at most 3.5 dB | 4.44 dB | | extracted leaves | missed |
+| S11 at every corner (stretch) | at most -10 dB | -10.24 dB | -8.17 dB (ss_cold) | extracted leaves | missed |
 | Active power, EN high, operating point (project row) | at most 25 mW at tt | 24.61 mW | | core with resistance | met |
-| S21, least over 0.1 to 1.5 GHz, at ss_cold, ss_hot and ff_hot (project row) | at least 12 dB | | 12.06 dB (ff_hot) | core with resistance | met |
-| S11, greatest over 0.1 to 1.5 GHz, at ss_cold, ss_hot and ff_hot (project row) | at most -8 dB | | -7.99 dB (ss_cold) | core with resistance | missed by 0.01 dB, pending |
-| S21 at 1 GHz (project row) | at least 12 dB | 14.57 dB | 12.95 dB (ff_hot) | core with resistance | met |
-| Noise figure at ss_hot (project stretch row) | at most 5 dB | | 6.66 dB (ss_hot) | core with resistance | missed |
+| S21, least over 0.1 to 1.5 GHz, at ss_cold, ss_hot and ff_hot (project row) | at least 12 dB | | 12.03 dB (ff_hot) | core with resistance | met |
+| S11, greatest over 0.1 to 1.5 GHz, at ss_cold, ss_hot and ff_hot (project row) | at most -8 dB | | -8.04 dB (ss_cold) | core with resistance | met |
+| S21 at 1 GHz (project row) | at least 12 dB | 14.58 dB | 13.04 dB (ff_hot) | core with resistance | met |
+| Noise figure at ss_hot (project stretch row) | at most 5 dB | | 6.68 dB (ss_hot) | core with resistance | missed |
 
 The noise figure row is out of reach: the specification's 80 pF input
 capacitor, the power row at tt and the 1.62 V supply leave no room for the
 current that would close it, and the three records that the locked row names
 are in `doc/notes/` (design notes on the noise figure records). It is printed
-as unmet with its best figures, and work on the core must not raise it. The
-band's 1.5 GHz end, now swept exactly, adds 0.004 dB at the hot corners and
-the 0.2 GHz end 0.05 dB at ff_cold against the last release.
+as unmet with its best figures. Stage 2's degeneration, raised to hold the
+input compression point at ss_cold, costs it 0.04 dB at the hot corners
+(design note on the compression reference level).
+
+The mismatch samples draw in the order of the extracted netlist's devices,
+which the bias block's redraw for that change reordered, so the worst sample
+is not the same draw as before. On the schematic, where the order is fixed,
+the same 20 samples give a worst of 13.79 dB, 0.08 dB below the earlier
+design's, as the nominal gain falls (`signoff sim signoff/chivra.toml sparam
+--schematic --samples 20 --corner tt` on both designs).
 
 The supply network holds the drop from the VDD pin to every block's rail at
 ff_hot to 3.3 to 6.2 mV, and src1's source within 1.3 mV of its VP1
-replica's (core with resistance, the same run). On that core S11 at ss_cold
-misses -8 dB by 0.01 dB and the noise figure at ss_hot reads 6.66 dB, because
-the resistance of M2's and M1's gate access and of the devices' own contacts
-is not seen by capacitance-only extraction (design note on the core
-extracted with resistance).
+replica's (core with resistance, the same run). On that core the noise
+figure at ss_hot reads 6.68 dB and S11 at ss_cold -8.04 dB, 0.04 dB inside
+its row, because the resistance of M2's and M1's gate access and of the
+devices' own contacts is not seen by capacitance-only extraction (design
+note on the core extracted with resistance).
 
-The model gives an average power of 217 uW at tt (306 uW at ff_hot) at a 1%
+The model gives an average power of 217 uW at tt (305 uW at ff_hot) at a 1%
 duty cycle, with each block's supply current fitted in its own wake bench,
-and a noise figure at 1 GHz within 0.002 dB of the circuit's (model bench,
-same run). The core measures 521 by 152 um (chivra.area_um2 = 79,155 um2,
+and a noise figure at 1 GHz within 0.001 dB of the circuit's (model bench,
+same run). The core measures 522 by 152 um (chivra.area_um2 = 79,230 um2,
 against the plan's 0.08 mm2). The controller places 542 logic cells (61
 flip-flops) in a 116 um square on sky130hd and is not part of the drawn core.
 
@@ -123,7 +133,7 @@ The release run ended with SIGNOFF OPEN, with the noise figure row alone
 standing, as out of reach. The planted faults were caught in the same runs:
 the start-up injector left open (startup row), rx_valid one cycle early
 (5,205 failed checks over both clocks), the stage 1 cascode wired to VCAS2 in
-the top (model error 0.39 to 2.23 dB, over 0.5 dB at four corners) and, in
+the top (model error 0.42 to 2.23 dB, over 0.5 dB at four corners) and, in
 the core's configuration, VB2 and VCAS2 swapped in the top layout (LVS). The
 limits that stay unmet are listed with their reasons in `signoff/pending`,
 and the design review (`doc/design_review.rst`) gives the device margins and
@@ -184,5 +194,5 @@ The following table lists where each part lives.
 | `benches/` | plain ngspice decks, one per bench, the model's block benches in `benches/model/`, the controller's settings for the burst bench, and the crossing corners |
 | `chivra/` | Python package: gm/ID and fT tables (`gmid`), model headers (`kit`), figure extraction (`measure`, `benches`), supply drops of the core extracted with resistance (`supply`), view pins (`views`), noise shares (`noise_budget`), the block model (`model`) and its command bench (`model_bench`), the controller's bench runner (`logic`), results tables (`figures`, `crossings`), datasheet tables and curves (`datasheet`, `plots`) |
 | `tests/` | pytest tests of the measurement code, the model, the logic runner and the flow report reader; inputs written for them are in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configurations (the whole circuit, each drawn cell, the core), the copy of the locked limits, and the pending list |
+| `signoff/` | sign-off configurations (the whole circuit, each drawn cell, the core, the rows on the schematic), the copy of the locked limits, and the pending list |
 | `doc/` | datasheet (`doc/datasheet.rst`, with its generated tables in `doc/datasheet/`), controller datasheet, design review table, design notes, curves and layout picture |

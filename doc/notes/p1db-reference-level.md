@@ -30,4 +30,4 @@ Current buys little at the power row's limit, so the fix moves stage 2's lineari
 
 ## Fix
 
-R_S3 is 34 ohm (l 2.92 um, with its replica in the bias block), R_L2 98 ohm (l 2.31 um) and M5 400 um (40 fingers). At the same power (24.71 mW at tt on the schematic) the schematic reads -19.82 dBm at ss_cold and -19.59 dBm at ss_hot. The signoff run of the change on the extracted leaves reads -18.41, -19.45, -19.68, -16.63 and -18.04 dBm at tt, ss_hot, ss_cold, ff_hot and ff_cold. Its cost is stage 2's noise in R_S3: the noise figure on the extracted leaves rises by 0.04 dB at ss_hot (5.36 dB) and ff_hot (5.07 dB), and on the core extracted with resistance from 6.66 to 6.68 dB at ss_hot. The same core meets S11 at ss_cold (-8.04 dB, from -7.99 dB), while its lowest S21 at ff_hot falls from 12.06 to 12.03 dB, where the follower's wider gate row adds wiring at D2. The crossing ff, -40 C, 1.98 V with resistors and capacitors high still misses the row (-21.14 dBm at 16.3 dB of gain), and stays listed.
+R_S3 is 34 ohm (l 2.92 um, with its replica in the bias block), R_L2 98 ohm (l 2.31 um) and M5 400 um (40 fingers). At the same power (24.71 mW at tt on the schematic) the schematic reads -19.82 dBm at ss_cold and -19.59 dBm at ss_hot. The signoff run of the change on the extracted leaves reads -18.41, -19.45, -19.68, -16.63 and -18.04 dBm at tt, ss_hot, ss_cold, ff_hot and ff_cold. Its cost is stage 2's noise in R_S3: the noise figure on the extracted leaves rises by 0.04 dB at ss_hot (5.36 dB) and ff_hot (5.07 dB), and on the core extracted with resistance from 6.66 to 6.68 dB at ss_hot. The same core meets S11 at ss_cold (-8.04 dB, from -7.99 dB), while its lowest S21 at ff_hot, at 1.5 GHz, falls from 12.06 to 12.03 dB. M5's overlap and gate-to-bulk capacitance are not bootstrapped (design note on the follower's headroom at the slow corners), so D2's pole on the extracted leaves falls from 4.7 to 3.8 GHz at ss_hot and from 6.3 to 5.0 GHz at ff_hot, and the follower's gain at 1 GHz is not kept at 1.5 GHz. The crossing ff, -40 C, 1.98 V with resistors and capacitors high still misses the row (-21.14 dBm at 16.3 dB of gain), and stays listed.
