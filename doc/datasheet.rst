@@ -59,7 +59,9 @@ VSS      ground    met5   ground and substrate; band 5.2 um wide above the
 
 EN is specified from a source of 500 ohm with 1 ns edges. In use it is
 driven by ``lna_en`` of ``chivra_duty``, whose pins are listed in section 7.
-A chip's met4 straps can land on the VDD and VSS bands anywhere along them.
+A chip's met4 straps can land on the VDD and VSS bands only in the 14 um at
+the core's left edge and the 2.66 um at its right edge, because the LEF
+obstructs met4 from x = 14 um to x = 519 um over the whole height of the core.
 The LEF is written from the built GDS by Magic (``views/lef.py``), with
 obstruction over the rest of the core on every layer up to met5.
 
