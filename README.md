@@ -165,16 +165,18 @@ packages`), so that they need no other set-up on a machine with the tools
 above. `make test` builds the gm/ID and fT tables, the GDS, the extracted
 netlists, the core's LEF and the controller's simulation images for d_cosim,
 runs pytest, then `signoff run` whole on each configuration in `signoff/`
-(the core's configuration, whose extraction with resistance takes 12 to 14
-minutes on one core, beside the others), and prints the pending list and
-every bench figure. After a sign-off run, `make datasheet` regenerates
-the datasheet's tables and curves from it. CI runs `.ci/run`, which checks
-for the tools and calls `make test`. The whole of `.ci/run` on a fresh clone
-with an empty HOME took 19 minutes 3 seconds of wall time on 8 cores (run of
-2026-12-21 at commit 671b379). In it `signoff run signoff/chivra.toml`
-reported 13.5 minutes for its benches and 2.4 minutes for its three planted
-faults, and `signoff run signoff/chivra_core.toml`, beside it, 13.2 minutes
-for its extraction with resistance and 17.8 minutes for its benches.
+(the core's configuration, whose extraction with resistance runs on one
+core, beside the others), and prints the pending list and every bench
+figure. After a sign-off run, `make datasheet` regenerates the datasheet's
+tables and curves from it. CI runs `.ci/run`, which checks for the tools and
+calls `make test`. The whole of `.ci/run` on a fresh clone with an empty HOME
+took 9 minutes 11 seconds of wall time on 8 cores (run of 2026-12-21 at
+commit e9b9d43). In it `signoff run signoff/chivra.toml` reported 6.4
+minutes for its benches and 1.0 minute for its three planted faults, and
+`signoff run signoff/chivra_core.toml`, beside it, 1.9 minutes for its
+extraction with resistance and 5.7 minutes for its benches. The same
+command took 19 minutes 3 seconds at commit 671b379 on the same day, with
+13.2 minutes for that extraction.
 
 Two runs stay outside CI and are recorded in the design review: `make review`
 (device margins on the schematic at every corner) and `make crossings` (the
