@@ -94,8 +94,8 @@ def figures(folder):
     return {name: float(value) for name, value in found.items()}
 
 
-def corner_values(run, core, bench, name, schematic=None):
-    root = core if bench in CORE_BENCHES else schematic if schematic else run
+def corner_values(run, core, bench, name):
+    root = core if bench in CORE_BENCHES else run
     values = {}
     for corner in CORE_CORNERS if bench in CORE_BENCHES else CORNERS:
         table = figures(root / bench / corner)
@@ -131,7 +131,7 @@ def banner(name, label):
 def characteristics(run, core, schematic, label):
     rows = []
     for parameter, conditions, bench, name, unit, limit, source in CHARACTERISTICS:
-        values = corner_values(run, core, bench, name, schematic if source == "schematic" else None)
+        values = corner_values(schematic if source == "schematic" else run, core, bench, name)
         low = min(values, key=values.get)
         high = max(values, key=values.get)
         rows.append([parameter, conditions or "", f"{number(values[low])} ({low})", number(values["tt"]),

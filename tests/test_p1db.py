@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from chivra import benches, measure
+from chivra import benches, measure, spice
 
 TONE = 1e9
 LEVELS = [-40, -30, -24, -22, -21, -20.5, -20, -19.5, -19, -18.5, -18, -17.5, -17, -15, -13, -11, -9, -7, -5]
@@ -60,7 +60,7 @@ def test_reference_off_the_ac_gain_fails(tmp_path, offset):
 
 
 def test_compressed_first_level_fails(tmp_path):
-    # a first level already 0.09 dB down moves the point up by about 0.35 dB
+    # a first level already 0.09 dB down, read as small-signal, would put this point 0.45 dB high
     levels = [-30] + LEVELS[2:]
     with pytest.raises(measure.MeasureError):
         benches.p1db(stepped_run(tmp_path, gain=lambda p: gain_at(p, knee_dbm=-30.45), levels=levels), "")
@@ -69,7 +69,7 @@ def test_compressed_first_level_fails(tmp_path):
 def test_missing_ac_file_fails(tmp_path):
     stepped_run(tmp_path)
     (tmp_path / "p1db_ac.dat").unlink()
-    with pytest.raises(Exception):
+    with pytest.raises(spice.SimulationError):
         benches.p1db(tmp_path, "")
 
 
