@@ -14,6 +14,8 @@ XRB2   VB2   G3     VSS   sky130_fd_pr__res_high_po  w=1   l=20.3
 XM3    X3    G3     S3    VSS   sky130_fd_pr__nfet_01v8  W=240  L=0.18  nf=24  ad=34.8  as=37.7  pd=246.96  ps=267.54
 * 34 ohm: more degeneration holds the input P1dB at ss_cold, for 0.04 dB of NF at ss_hot
 XRS3   S3    VSS    VSS   sky130_fd_pr__res_high_po  w=40  l=2.92
+* 0.46 pF puts a zero near 10 GHz that lifts the gain at 1.5 GHz against D2's pole
+XCS3   VSS   S3     sky130_fd_pr__cap_mim_m3_1  w=15.9  l=14.2
 
 * cascode
 * 3 mA at 37.5 uA/um: gm/ID 8.2 (tt table), narrow to keep C at D2 down

@@ -26,8 +26,9 @@ the RF stages only through the bias block.
 
             +-----------------+      +-----------------+      +-----------------+
     RFIN -->| chivra_stage1   |--D1->| chivra_stage2   |--D2->| chivra_buffer   |--> RFOUT
-            | Cin, M1, M2,    |      | C_c, M3 + R_S3, |      | follower M5,    |
-            | R_F, R_L1, src1 |      | M4, R_L2        |      | tail M6 + R_S6  |
+            | Cin, M1, M2,    |      | C_c, M3 + R_S3  |      | follower M5,    |
+            | R_F, R_L1, src1 |      | || C_S3, M4,    |      | tail M6 + R_S6  |
+            |                 |      | R_L2            |      |                 |
             +-----------------+      +-----------------+      +-----------------+
                ^ VP1   ^ VCAS1          ^ VB2   ^ VCAS2          ^ VTAIL  ^ ENB_RF
                |       |                |       |                |        |
@@ -261,7 +262,7 @@ Cell           Area (um2)     Contents
 ============== ============== ================================================
 chivra_stage1  57,876         80 pF MIM input coupling, M1, M2, R_F, R_L1,
                               src1, 57 pF MOS decap
-chivra_stage2  3,073          C_c, R_B2, M3 with R_S3, M4, R_L2
+chivra_stage2  3,073          C_c, R_B2, M3 with R_S3 and C_S3, M4, R_L2
 chivra_buffer  3,498          follower, header and tail
 chivra_bias    8,595          bias core, VP1 loop, replicas, delayed enable
 chivra         79,230         the core, 522 by 152 um

@@ -17,6 +17,7 @@ def draw():
     rb2_w, rb2_l = 1.0, 20.3
     m3_w, m3_l, m3_nf = 240, 0.18, 24
     rs3_w, rs3_l = 40.0, 2.92
+    cs3_w, cs3_l = 15.9, 14.2
     m4_w, m4_l, m4_nf = 80, 0.15, 8
     rl2_w, rl2_l = 12.0, 2.31
     current_ma = 3.0
@@ -51,6 +52,17 @@ def draw():
         vias(cell, head, "met1", "met3")
     anchors["rs3_vss"] = rs3_vss
     rect(cell, "met2", rs3_s3[0], m3["source"][1], m3["source"][0], m3["source"][3])
+
+    # C_S3 over M3 and M4's source half
+    # The bottom plate is S3 and joins R_S3's head alone, so that it adds no DC
+    # path beside the head's link to M3's source band. It clears the head's via2
+    # and lies 1.2 um above G3's stack. The top plate reaches R_S3's VSS head on
+    # met4, below the core's VSS stack there.
+    cs3_x = rs3_s3[2] + 0.2
+    cs3_y = base + 2.9
+    cs3_top, _ = cap_mim(cell, cs3_x, cs3_y, cs3_w, cs3_l)
+    feed = vias(cell, (rs3_vss[0], cs3_top[1], rs3_vss[2], cs3_top[1] + 4.4), "met3", "met4")
+    rect(cell, "met4", feed[0], feed[1], cs3_top[0] + 0.5, feed[3])
 
     # X3
     rect(cell, "met2", m4["source"][0], m3["drain"][1], m4["source"][2], m4["source"][3])

@@ -19,8 +19,8 @@ bias block, which releases stage 1's current source and the follower's header
          +----------------------+     +----------------------+     +----------------------+
  RFIN -->| chivra_stage1        |-D1->| chivra_stage2        |-D2->| chivra_buffer        |--> RFOUT
          | Cin, M1 + cascode M2 |     | C_c, R_B2, M3 + R_S3 |     | header hdr3,         |
-         | RF feedback, R_L1,   |     | cascode M4, R_L2     |     | follower M5,         |
-         | src1 + C_D           |     |                      |     | tail M6 + R_S6       |
+         | RF feedback, R_L1,   |     | || C_S3, cascode M4, |     | follower M5,         |
+         | src1 + C_D           |     | R_L2                 |     | tail M6 + R_S6       |
          +----------------------+     +----------------------+     +----------------------+
             ^ VP1   ^ VCAS1                ^ VB2    ^ VCAS2             ^ VTAIL   ^ ENB_RF
             |       |                      |        |                   |         |
@@ -40,7 +40,7 @@ drawn areas (`CELL.area_um2` from the LVS of `signoff run signoff/chivra_core.to
 | Cell | Ports | Contents | Area (um2) |
 |---|---|---|---|
 | chivra_stage1 | RFIN D1 VCAS1 VP1 VDD VSS | 80 pF MIM input coupling (55 units), M1, cascode M2, RF, R_L1, src1, 57 pF MOS decap C_D | 57,876 |
-| chivra_stage2 | D1 D2 VB2 VCAS2 VDD VSS | 3 pF MIM coupling C_c, R_B2, M3 with R_S3, cascode M4, R_L2 | 3,073 |
+| chivra_stage2 | D1 D2 VB2 VCAS2 VDD VSS | 3 pF MIM coupling C_c, R_B2, M3 with R_S3 and its 0.46 pF MIM bypass C_S3, cascode M4, R_L2 | 3,073 |
 | chivra_buffer | D2 RFOUT VTAIL ENB_RF VDD VSS | follower M5, drain header hdr3, tail M6 with R_S6 | 3,498 |
 | chivra_bias | EN ENB_RF VP1 VCAS1 VCAS2 VB2 VTAIL VDD VSS | EN buffer, constant-gm core with start-up, V_GS/R reference, VP1 loop with its filter and release switch, replica branches, RC and Schmitt delayed enable, pull-downs | 8,595 |
 | chivra | RFIN RFOUT EN VDD VSS | the four cells and their wiring | 79,230 |
