@@ -72,7 +72,8 @@ obstruction over the rest of the core on every layer up to met5.
 The following table gives the conditions over which every figure below holds.
 The five corners of the sign-off are the process corners tt, ss and ff at the
 extremes of supply and temperature, with resistors and capacitors at their
-matching corner.
+matching corner. The whole core extracted with resistance is also judged at
+tt_lv_hot, where its S21 at 1.5 GHz is least.
 
 ============ ======= ======= ======= =========================================
 Corner       Process Supply  Temp.   Resistors and capacitors
@@ -82,6 +83,7 @@ ss_hot       ss      1.62 V  85 C    high
 ss_cold      ss      1.62 V  -40 C   high
 ff_hot       ff      1.98 V  85 C    low
 ff_cold      ff      1.98 V  -40 C   low
+tt_lv_hot    tt      1.62 V  85 C    typical, whole core only
 ============ ======= ======= ======= =========================================
 
 The source is 50 ohm and the load is 50 ohm in parallel with 200 fF behind a
@@ -97,7 +99,7 @@ the five corners and its value at tt. Its source is one of these:
   merged) and wired by the top's schematic, in ``signoff run
   signoff/chivra.toml``
 * extracted core, RC: the whole core extracted from its layout with
-  resistance, at tt, ss_hot, ss_cold and ff_hot, in ``signoff run
+  resistance, at tt, ss_hot, ss_cold, ff_hot and tt_lv_hot, in ``signoff run
   signoff/chivra_core.toml``
 * schematic: the leaves' schematics, wired by the top's schematic, in
   ``signoff run signoff/chivra_schematic.toml``, the source that the
@@ -105,7 +107,7 @@ the five corners and its value at tt. Its source is one of these:
 * model: the cascaded block model, whose parameters come from block benches
   on the extracted leaves at the same corner in the same run
 
-Every figure comes from three runs of 2026-12-21: ``signoff run
+Every figure comes from three runs of 2026-12-22 on one design: ``signoff run
 signoff/chivra.toml --release`` for the whole circuit and the model,
 ``signoff run signoff/chivra_core.toml`` for the whole core and ``signoff
 run signoff/chivra_schematic.toml`` for the schematic. Every band is
@@ -115,11 +117,11 @@ where it sets one.
 
 .. include:: datasheet/characteristics.rst
 
-The noise figure misses its limit at ss_hot (5.36 dB) and ff_hot (5.07 dB),
+The noise figure misses its limit at ss_hot (5.35 dB) and ff_hot (5.06 dB),
 at 1.5 GHz, and is out of reach. Stage 1's input device sets it with the 1.3
 pF that the input node carries, and the active power row at tt bounds the
 current that could lower it. On the core extracted with resistance it reads
-6.68 dB at ss_hot, and S11 at ss_cold reads -8.04 dB against -8.17 dB on the
+6.66 dB at ss_hot, and S11 at ss_cold reads -8.04 dB against -8.25 dB on the
 leaves, because the resistance of the gate access of M1 and M2 and of the
 devices' own contacts is not seen by capacitance-only extraction.
 
@@ -213,7 +215,7 @@ lead 12 on a 32 MHz clock, raised to 13 cycles, and drives EN through 500
 ohm with 1 ns edges. The tone gain in its rx_valid window is the burst figure
 of section 4. A second burst bench runs it at 50 MHz at ss_hot, where the
 wake-up is longest, with its lead raised to 20 cycles (400 ns): the tone
-gain in its window is 14.77 dB.
+gain in its window is 14.87 dB.
 
 The following table gives the controller's figures from the same sign-off run:
 its self-checking testbench and reset test in Icarus, and the stock

@@ -12,20 +12,23 @@ Chivra design review
 The plan was reviewed before any design work by readers who had only the
 specification and the plan, and each change to the architecture was reviewed
 the same way by one reader before its design work: revision 1 (findings 19 to
-23) and revision 2 (findings 24 to 31). Findings 32 to 35 came from a review
+23), revision 2 (findings 24 to 31) and stage 2's bypass capacitor C_S3
+(findings 55 to 62, a reader given the specification, the plan and the
+proposed change with its schematic runs). Findings 32 to 35 came from a review
 of the drawn core, made by reading its netlists, layout script, benches and
 waveforms and by runs with one change each on copies, and findings 36 to 40
 from the review of the supply network, the delivered views and the listen
 mode by one reader given only the specification, the plan and the measured
-figures. Each finding below is a failing case
-that the reader worked by hand. Finding 53 is a bench fault found later by a
-rerun of the p1db bench, and findings 41 to 52, on the core extracted with
-resistance, enter the table with the redraw that they cover. The table gives its severity (A blocks a row,
-B risks a row, C minor), the fix taken into the plan, the test or run that
-covers it, and what that run gave.
+figures. Each finding below is a failing case that the reader worked by hand.
+Finding 53 is a bench fault found later by a rerun of the p1db bench, and
+finding 54 a miss on the core extracted with resistance at a corner that no
+configuration ran. Findings 41 to 52, on the core extracted with resistance,
+enter the table with the redraw that they cover. The table gives its severity
+(A blocks a row, B risks a row, C minor), the fix taken into the plan, the test
+or run that covers it, and what that run gave.
 
 Unless a line says otherwise, the results quote the release run of
-2026-12-21 at commit 3758c7f (``signoff run signoff/chivra.toml --release``),
+2026-12-22 at commit 001ee45 (``signoff run signoff/chivra.toml --release``),
 ``signoff run signoff/chivra_core.toml`` and ``signoff run
 signoff/chivra_schematic.toml`` of the same tree, on the extracted leaves
 (every leaf drawn, extracted for capacitance and simulated with its fingers
@@ -69,7 +72,7 @@ The following table lists the findings.
      - noise bench: each group's term of F-1 at 1 GHz (f_m1_1g, f_rf_1g, f_stage2_1g and others).
      - First cut: 5.63 dB at ss_hot, pending after four attempts. After revision 1 and five more
        attempts: 4.40, 5.31, 4.02, 5.03 and 3.47 dB at tt, ss_hot, ss_cold, ff_hot and ff_cold on
-       the extracted leaves, and 4.44, 5.36, 4.06, 5.07 and 3.53 dB since finding 53; the row stays
+       the extracted leaves, and 4.43, 5.35, 4.05, 5.06 and 3.53 dB since finding 54; the row stays
        pending (finding 21).
    * - 3
      - Constant-gm currents fall to 0.55 to 0.7 of typical at ss_cold, starving stage 2 and the tail where
@@ -78,15 +81,16 @@ The following table lists the findings.
      - Stage 2 and the tail fed from branches that mix the core current with a V_GS/R current.
      - power bench at every corner (i_stage2_ma, i_buffer_ma); p1db at ss_cold.
      - Stage 2 2.95 to 3.63 mA and follower 4.53 to 5.66 mA against 3.18 and 5.03 mA at tt (within
-       -7% and +14%). Input P1dB at ss_cold -19.68 dBm (-19.82 dBm on the schematic). At -20 dBm M3
-       keeps at least 0.75 mA and M5 at least 1.17 mA (review bench, ss_cold).
+       -7% and +14%). Input P1dB at ss_cold -19.76 dBm (-19.87 dBm on the schematic). At -20 dBm M3
+       keeps at least 0.73 mA and M5 at least 1.15 mA (review bench, ss_cold).
    * - 4
      - Stage 2 at 1.5 mA cuts off near -22 dBm, and a larger R_L2 drops S21 at 1.5 GHz to 10 dB at ss_hot.
      - A
      - I2 3 mA, C at D2 at most 0.3 pF, tail 5 mA.
      - sparam bench: D1 to D2 response (d2_pole_ghz, stage2_gain_1g_db); p1db at tt and ff_cold.
-     - D2 pole 4.5 GHz at tt and 3.8 GHz at ss_hot. Stage 2 gain 2.17 dB at tt and 1.46 dB at ff_hot,
-       below the plan's 3 to 4 dB (pending). P1dB -18.41 dBm at tt and -18.04 dBm at ff_cold.
+     - D2 pole 5.0 GHz at tt and 4.5 GHz at ss_hot, with C_S3's zero (finding 54). Stage 2 gain 2.20 dB
+       at tt and 1.48 dB at ff_hot, below the plan's 3 to 4 dB (pending). P1dB -18.48 dBm at tt and
+       -18.08 dBm at ff_cold.
    * - 5
      - D1's room is about M1's threshold; at ff_hot a -20 dBm swing leaves M1 or M2 in triode.
      - A
@@ -95,7 +99,7 @@ The following table lists the findings.
        lowest point under -20 dBm.
      - Review bench on the schematic: M1 at least 115 mV (ff_hot) and M2 at least 47 mV (ss_hot) above
        V_DSsat at D1's lowest point. M2 misses the plan's 50 mV by 3 mV at ss_hot; the P1dB row is
-       met there (-19.45 dBm).
+       met there (-19.57 dBm).
    * - 6
      - At ss_hot R_in reaches 69 ohm and a wide M1 with the Cin bottom plate gives 1.2 to 1.6 pF, so
        S11 is -7.3 to -9 dB.
@@ -103,8 +107,8 @@ The following table lists the findings.
      - One bound of 1.2 pF on the shunt at G1 and RFIN together.
      - sparam bench (rin_1g_ohm) at every corner; review bench (M1's cgg); extraction of stage 1.
      - M1 cgg 574 fF at tt (596 fF at ff_cold). Extracted RFIN 0.58 pF and G1 0.10 pF to other nets,
-       so the shunt is about 1.26 pF, over the bound (finding 24). R_in at 1 GHz 42.3 to 60.4 ohm.
-       S11 -8.17 dB at ss_cold, within the row and outside the plan's -9.5 dB (pending).
+       so the shunt is about 1.26 pF, over the bound (finding 24). R_in at 1 GHz 42.3 to 60.5 ohm.
+       S11 -8.25 dB at ss_cold, within the row and outside the plan's -9.5 dB (pending).
    * - 7
      - The top cell held the wiring between blocks but was never listed, so a swap of two bias lines
        in the top would pass.
@@ -161,7 +165,7 @@ The following table lists the findings.
      - B
      - Locked row on the stage 1 loop phase margin.
      - loop bench: Middlebrook double injection across RF with the input open.
-     - 69.4 deg at tt, 66.9 deg at ss_hot, 71.2 deg at ff_cold.
+     - 69.1 deg at tt, 66.5 deg at ss_hot, 71.0 deg at ff_cold.
    * - 14
      - A 6 dB pad read at 27 C gives 6.13 dB, outside 0.1 dB.
      - C
@@ -175,7 +179,7 @@ The following table lists the findings.
      - C
      - Rule dropped; tail within 15% of 5 mA and the follower's own 1 dB point checked.
      - power bench (tail current); follower block testbench.
-     - Tail 4.53 to 5.66 mA. M5's least current at -20 dBm is 1.17 mA (review bench, ss_cold).
+     - Tail 4.53 to 5.66 mA. M5's least current at -20 dBm is 1.15 mA (review bench, ss_cold).
    * - 16
      - Logic rows are locked though the requirements name only analog blocks.
      - C
@@ -183,7 +187,7 @@ The following table lists the findings.
      - logic and flow benches; burst bench with EN from the controller under d_cosim at every corner.
      - No failed check in 2,323,050 over both clocks, no unknown output after reset; flow routed with
        no violation, worst slack 0.208 ns (slow) and 0.283 ns (fast); burst tone gain at least
-       13.10 dB (ff_hot).
+       13.13 dB (ff_hot).
    * - 17
      - Power-down current read a few microseconds after a burst sees headers with only 0.6 to 1 V across
        them, while a long off time discharges the nodes and puts the whole supply across them.
@@ -228,7 +232,7 @@ The following table lists the findings.
        branch, the rest of each block).
      - Five recorded attempts on revision 1 (design note on the noise figure). Best schematic figure
        5.03 dB at ss_hot; extracted 5.31 dB at ss_hot and 5.03 dB at ff_hot, both at 1.5 GHz, and
-       5.36 and 5.07 dB with stage 2's degeneration of finding 53. Pending.
+       5.35 and 5.06 dB with stage 2's degeneration of finding 53 and C_S3 of finding 54. Pending.
    * - 22
      - src1's noise through the branch mirror, filtered only by C_D, gives a term of 0.33 at ff_hot and
        0.2 GHz.
@@ -246,7 +250,7 @@ The following table lists the findings.
      - The branch holds gm1 R_L1 (M1 replica in a constant-gm loop with res_high_po), so I1 falls at
        ss_cold.
      - p1db at ss_cold; review bench (M3's least current).
-     - I1 3.19 mA at ss_cold, S21 14.20 dB there. P1dB -19.68 dBm at ss_cold; M3 keeps at least 0.75 mA
+     - I1 3.19 mA at ss_cold, S21 14.42 dB there. P1dB -19.76 dBm at ss_cold; M3 keeps at least 0.73 mA
        at -20 dBm.
    * - 24
      - Revision 2: the C_D move was credited with 0.19 pF, but the exposed plate meets the substrate;
@@ -254,8 +258,8 @@ The following table lists the findings.
      - A
      - C_D beside the array; R_F 380 ohm; R_L1 135 ohm with XRQL at 160 R_L1.
      - extraction of stage 1; sparam on the extracted leaves at every corner.
-     - RFIN 0.58 pF and G1 0.10 pF to other nets after the move (0.77 and 0.11 pF before). S11 -8.17 dB
-       at ss_cold and -8.63 dB at ss_hot: the row is met by 0.17 dB, the plan's -9.5 dB is missed
+     - RFIN 0.58 pF and G1 0.10 pF to other nets after the move (0.77 and 0.11 pF before). S11 -8.25 dB
+       at ss_cold and -8.71 dB at ss_hot: the row is met by 0.25 dB, the plan's -9.5 dB is missed
        (pending).
    * - 25
      - NF fails and both revision-2 changes raise it: R_F 380 ohm lowers A1, and the extracted input
@@ -264,7 +268,7 @@ The following table lists the findings.
      - None within the power row; pending with its best figure.
      - noise on the extracted leaves at every corner.
      - 5.31 dB at ss_hot and 5.03 dB at ff_hot (extracted), against 5.03 and 4.83 dB on the schematic
-       before the change, and 5.36 and 5.07 dB since finding 53. Pending.
+       before the change, and 5.35 and 5.06 dB since finding 54. Pending.
    * - 26
      - S21 at slow transistors with low resistors falls to about 10.4 dB, because stage 1's gain rests
        on R_F alone.
@@ -283,9 +287,10 @@ The following table lists the findings.
    * - 28
      - Input P1dB has 0.1 dB of margin at ss_cold, with M3's signal current above its bias at -20 dBm.
      - B
-     - More degeneration in stage 2 and a wider follower (finding 53), for 0.04 dB of noise figure.
+     - More degeneration in stage 2 and a wider follower (finding 53), for 0.04 dB of noise figure;
+       C_S3 (finding 54) takes back 0.10 dB of the margin.
      - p1db on the schematic and on the extracted leaves; review bench (M3's least current).
-     - -19.82 dBm on the schematic and -19.68 dBm extracted at ss_cold; M3 keeps 0.75 mA at -20 dBm, so
+     - -19.87 dBm on the schematic and -19.76 dBm extracted at ss_cold; M3 keeps 0.73 mA at -20 dBm, so
        it does not cut off. Not run under mismatch.
    * - 29
      - Plan bounds are exceeded without a new budget, and power has 0.07 mW of margin.
@@ -320,9 +325,10 @@ The following table lists the findings.
        row, a VDD strap and a widened VSS band over the right-hand blocks, met4 columns and via stacks
        to every block's rails. src1's source and the bias block, which holds the VP1 replica, take one
        tap over src1. The core is extracted with resistance in its own configuration.
-     - ``signoff/chivra_core.toml`` (parasitics rc): power at tt, S21 and S11 over the band at ss_cold,
-       ss_hot and ff_hot, S21 at 1 GHz, drops printed at every corner.
-     - Power at tt 24.61 mW. S21 least 12.03 dB (ff_hot). S11 -8.04 dB at ss_cold. At ff_hot the
+     - ``signoff/chivra_core.toml`` (parasitics rc): power at tt, S21 over the band at ss_cold, ss_hot,
+       ff_hot and tt_lv_hot, S11 over the band at ss_cold, ss_hot and ff_hot, S21 at 1 GHz, drops
+       printed at every corner.
+     - Power at tt 24.61 mW. S21 least 12.14 dB (ff_hot and tt_lv_hot). S11 -8.04 dB at ss_cold. At ff_hot the
        drop from the VDD pin to the blocks' rails is 3.3 to 6.2 mV and
        src1's source sits 1.3 mV from its replica's.
    * - 33
@@ -344,8 +350,8 @@ The following table lists the findings.
      - None within the specification's input capacitor, power row and 1.62 V supply: the row is out of
        reach and names three records in the design notes. Work must not raise it.
      - noise on the extracted leaves at every corner; the hot-current runs of record 3 on copies.
-     - 5.36 dB at ss_hot and 5.07 dB at ff_hot, 0.04 dB above the best kept design's, for the
-       input P1dB (finding 53). src1 30% wider: 5.13 dB at ss_hot, input P1dB -20.31 dBm at ss_cold, 26.54 mW at tt;
+     - 5.35 dB at ss_hot and 5.06 dB at ff_hot, 0.03 dB above the best kept design's, for the
+       input P1dB and the core's S21 (findings 53 and 54). src1 30% wider: 5.13 dB at ss_hot, input P1dB -20.31 dBm at ss_cold, 26.54 mW at tt;
        0.023 to 0.024 dB per percent of stage 1 current. Printed as unmet.
    * - 35
      - The least lead of 12 cycles is 375 ns at 32 MHz but 240 ns at the 50 MHz of the sign-off, so
@@ -355,7 +361,7 @@ The following table lists the findings.
        cycles of each clock: 13 at 32 MHz, 20 at 50 MHz.
      - logic testbench at both clocks; burst at 50 MHz at ss_hot (row ``function_50mhz``).
      - 0 failed of 2,323,050 checks over both clocks. At 50 MHz and ss_hot rx_valid opens 400 ns after
-       EN with 14.77 dB of tone gain. The worst wake-up stays 348.5 ns (ss_hot).
+       EN with 14.87 dB of tone gain. The worst wake-up stays 348.5 ns (ss_hot).
    * - 36
      - Listen mode at -20 dBm: stage 1 drives stage 2 as hard as in the normal mode, so the listen
        input P1dB is about -22.5 dBm at tt and -23.5 dBm at ss_cold.
@@ -370,9 +376,9 @@ The following table lists the findings.
      - No supply metal over the array; the bands stop 1.28 um below its plates. The core's
        configuration holds S11 at three corners and prints the noise figure at ss_hot.
      - ``signoff/chivra_core.toml``: S11 over the band at ss_cold, ss_hot and ff_hot.
-     - S11 -8.04 dB at ss_cold, -8.25 dB at ss_hot. The remaining loss against the leaves comes
+     - S11 -8.04 dB at ss_cold, -8.24 dB at ss_hot. The remaining loss against the leaves comes
        from M2's gate access and the devices' contacts, not from metal over the array (design note on
-       the core extracted with resistance). Noise figure at ss_hot 6.68 dB on this core (stretch).
+       the core extracted with resistance). Noise figure at ss_hot 6.66 dB on this core (stretch).
    * - 38
      - Listen S21 at ff_hot has no corner margin against a 9 dB target.
      - B
@@ -405,13 +411,74 @@ The following table lists the findings.
      - A
      - -40 dBm reference; R_S3 34, R_L2 98 ohm; M5 400 um.
      - p1db on schematic and leaves.
-     - -19.82, -19.68 dBm (ss_cold).
+     - -19.82, -19.68 dBm (ss_cold) before finding 54, -19.87 and -19.76 dBm with it.
+   * - 54
+     - Core with resistance: S21 11.96 dB at 1.5 GHz at tt, 1.62 V, 85 C, a corner that no
+       configuration ran.
+     - A
+     - C_S3, 0.46 pF across R_S3; the core's S21 row at tt_lv_hot.
+     - core bench, tt_lv_hot.
+     - 12.14 dB.
+   * - 55
+     - At ff, 1.62 V, 85 C the core with resistance may read about 11.8 dB at 1.5 GHz, which C_S3's
+       lift cannot cover.
+     - A
+     - None in this change; the crossing is listed on the leaves and waits for the redraw of
+       architecture section 14.
+     - core bench at ff_hot with VDD 1.62 V; sparam at crossing ff_hot_lv on the leaves.
+     - 10.49 dB on the core (11.61 dB at 1 GHz); 11.10 dB on the leaves (11.02 dB before), listed.
+   * - 56
+     - gm3 R_S3 C_S3 exceeds Cgs3, so G3's input resistance is negative (about -36 ohm at 1.5 GHz), inside
+       stage 1's loop, where K and Delta cannot see it.
+     - B
+     - C_S3 kept at 0.46 pF; a pulse at the input checks that the ringing decays.
+     - 10 mV, 20 ps pulse on the leaves at ff_cold and ff, -40 C, 1.98 V, RC high, before and after.
+     - D2 rings down below 0.3 uV rms within 0.75 ns in both designs; 9.1 against 7.1 uV rms from 0.5 to
+       0.75 ns at the high-gain crossing.
+   * - 57
+     - At ff, -40 C, 1.98 V with RC high, the input P1dB already misses -20 dBm, and C_S3 lowers it.
+     - A
+     - Stays listed; the loss is recorded and kept under a tenth of a dB.
+     - p1db at crossing ff_cold_rchigh on the leaves.
+     - -21.24 dBm (-21.14 dBm before), listed.
+   * - 58
+     - The input P1dB margin at ss_cold shrinks, since stage 2's gain at 1 GHz rises with no more current.
+     - C
+     - Accepted and recorded.
+     - p1db on schematic and leaves at ss_cold and ss_hot.
+     - Schematic -19.87 and -19.65 dBm, leaves -19.76 and -19.57 dBm (ss_cold, ss_hot).
+   * - 59
+     - A bottom plate tied to M3's source band at several points would parallel the S3 wiring and move
+       the current that the VB2 replica sets.
+     - C
+     - The plate joins R_S3's head alone.
+     - power on the core with resistance at tt.
+     - 24.61 mW, as before.
+   * - 60
+     - The plate over M3 could block the supply stacks or M3's gate stack.
+     - C
+     - The plate keeps 1.2 um from G3's stack and its top plate reaches R_S3's VSS head below the core's
+       stack there.
+     - DRC and LVS of stage 2 and the top; drops on the core at ff_hot.
+     - Both pass; drops to the blocks' rails 3.3 to 6.2 mV at ff_hot, as before.
+   * - 61
+     - The listen mode was not run with C_S3.
+     - C
+     - Run its rows when the listen mode is built.
+     - sparam and p1db in listen mode.
+     - Not run: the listen mode is not built yet (pending).
+   * - 62
+     - Stage 2's block model must carry C_S3.
+     - C
+     - The model's block benches instantiate the cells, so the fit takes C_S3 in.
+     - model bench, model_s21 row.
+     - 0.012 dB at worst (ff_cold) against 0.5 dB.
 
 3. Device margins
 =================
 
 The following table gives the review bench's figures on the schematic at the
-five corners (``make review``, run of 2026-12-21). The margins are taken at
+five corners (``make review``, run of 2026-12-22 at commit 001ee45). The margins are taken at
 D1's lowest point over the last 20 ns of a -20 dBm, 1 GHz tone, and the least
 currents over the same window.
 
@@ -473,26 +540,26 @@ currents over the same window.
      - 0.144
      - 0.212
    * - M3 least drain current (mA)
-     - 0.85
-     - 0.80
-     - 0.75
+     - 0.84
+     - 0.79
+     - 0.73
      - 1.22
      - 0.97
    * - M5 least drain current (mA)
-     - 1.59
-     - 1.18
-     - 1.17
-     - 2.54
-     - 1.88
+     - 1.58
+     - 1.16
+     - 1.15
+     - 2.53
+     - 1.87
 
 4. Crossings
 ============
 
 The benches sparam, noise, loop, power, pd, startup, p1db and wake were run
 once outside CI at six corners where the specification's ranges cross, on the
-extracted leaves (``make crossings``, run of 2026-12-21, 3 minutes 30 seconds
-on 8 cores). The corners are defined in ``benches/crossings.toml``. The table
-below is the output of ``python3 -m chivra.crossings`` after that run, with
+extracted leaves (``make crossings``, run of 2026-12-22 at commit 001ee45, 10
+minutes 39 seconds on 8 cores). The corners are defined in
+``benches/crossings.toml``. The table below is the output of ``python3 -m chivra.crossings`` after that run, with
 the stretch rows and the rows bound to one corner left out.
 
 .. list-table::
@@ -508,68 +575,68 @@ the stretch rows and the rows bound to one corner left out.
      - ff_cold_rchigh
    * - s21
      - at least 12 dB
-     - 11.02 (missed)
-     - 16 (met)
-     - 12.99 (met)
-     - 12.53 (met)
-     - 13.24 (met)
-     - 15.59 (met)
+     - 11.1 (missed)
+     - 16.22 (met)
+     - 13.06 (met)
+     - 12.62 (met)
+     - 13.32 (met)
+     - 15.78 (met)
    * - nf
      - at most 5 dB
-     - 5.706 (missed)
-     - 3.518 (met)
-     - 4.022 (met)
-     - 5.304 (missed)
-     - 3.921 (met)
-     - 3.38 (met)
+     - 5.703 (missed)
+     - 3.507 (met)
+     - 4.023 (met)
+     - 5.299 (missed)
+     - 3.922 (met)
+     - 3.369 (met)
    * - s11
      - at most -8 dB
-     - -9.179 (met)
-     - -10.3 (met)
-     - -9.881 (met)
-     - -11.51 (met)
-     - -11.41 (met)
-     - -9.344 (met)
+     - -9.231 (met)
+     - -10.42 (met)
+     - -9.937 (met)
+     - -11.59 (met)
+     - -11.48 (met)
+     - -9.445 (met)
    * - ip1db
      - at least -20 dBm
-     - -16.5 (met)
-     - -19.85 (met)
-     - -18.04 (met)
-     - -17.68 (met)
-     - -17.83 (met)
-     - -21.14 (missed)
+     - -16.53 (met)
+     - -19.94 (met)
+     - -18.07 (met)
+     - -17.72 (met)
+     - -17.86 (met)
+     - -21.24 (missed)
    * - wake
      - at most 500 ns
      - 225.5 (met)
      - 301.5 (met)
      - 213.5 (met)
      - 243.5 (met)
-     - 221.5 (met)
+     - 222.5 (met)
      - 294.5 (met)
    * - stability_k
      - at least 1
-     - 485.9 (met)
-     - 389.6 (met)
-     - 369.5 (met)
-     - 596.4 (met)
-     - 503.9 (met)
-     - 292.7 (met)
+     - 455.6 (met)
+     - 332 (met)
+     - 342.9 (met)
+     - 553 (met)
+     - 462.5 (met)
+     - 254.8 (met)
    * - stability_delta
      - at most 1
      - 0.812 (met)
-     - 0.8109 (met)
+     - 0.8108 (met)
      - 0.7857 (met)
-     - 0.8075 (met)
-     - 0.7968 (met)
-     - 0.8116 (met)
+     - 0.8076 (met)
+     - 0.7969 (met)
+     - 0.8114 (met)
    * - stability_pm
      - at least 45 deg
-     - 75.92 (met)
-     - 65.79 (met)
-     - 75.14 (met)
-     - 68.58 (met)
-     - 69.96 (met)
-     - 70.54 (met)
+     - 75.76 (met)
+     - 65.37 (met)
+     - 74.97 (met)
+     - 68.34 (met)
+     - 69.73 (met)
+     - 70.21 (met)
    * - startup
      - at least 10 uA
      - 47.06 (met)
@@ -588,19 +655,20 @@ the stretch rows and the rows bound to one corner left out.
      - 3.814 (met)
    * - i_pd_corners
      - at most 1 uA
-     - 0.01518 (met)
-     - 0.0005121 (met)
-     - 0.003006 (met)
-     - 0.005714 (met)
-     - 0.002952 (met)
-     - 0.000244 (met)
+     - 0.01503 (met)
+     - 0.0003241 (met)
+     - 0.004675 (met)
+     - 0.00569 (met)
+     - 0.002233 (met)
+     - 0.000412 (met)
 
 Three corners miss a row and are listed in the pending list, since their mend
 needs a stage whose gain does not rest on res_high_po alone:
 
-- ff_hot_lv (ff, 85 C, 1.62 V): S21 11.02 dB and NF 5.71 dB. The VP1 loop asks
-  for 7.6 mA there, and src1 runs out of headroom at 1.62 V, so I1 and gm1 fall
-  while R_F is at its low corner.
+- ff_hot_lv (ff, 85 C, 1.62 V): S21 11.10 dB and NF 5.70 dB, and S21 10.49 dB
+  on the core extracted with resistance. The VP1 loop asks for 7.6 mA there,
+  and src1 runs out of headroom at 1.62 V, so I1 and gm1 fall while R_F is at
+  its low corner.
 - ss_hot_rclow: NF 5.30 dB, as at ss_hot.
-- ff_cold_rchigh: input P1dB -21.14 dBm, because high resistors and cold fast
-  devices raise the gain to 16.3 dB.
+- ff_cold_rchigh: input P1dB -21.24 dBm, because high resistors and cold fast
+  devices raise the gain to 16.4 dB.

@@ -54,8 +54,8 @@ written to GDS by `layout/chivra_layout.py` and pictured by
 ## 2. Results
 
 The following table gives the main figures of `signoff run
-signoff/chivra.toml --release` of 2026-12-21 on 8 cores (8 minutes 5
-seconds, with the core's run beside it). Every leaf is drawn and simulated
+signoff/chivra.toml --release` of 2026-12-22 at commit 001ee45 on 8 cores
+(16 minutes 49 seconds, beside other runs). Every leaf is drawn and simulated
 from its extracted netlist (capacitance only, fingers merged), with the top's
 wiring from `cells/chivra.spice`. Worst corner means the worst of tt, ss_hot,
 ss_cold, ff_hot and ff_cold. The input compression point is also judged on
@@ -63,61 +63,61 @@ the schematic, the source that the specification states for it, by `signoff
 run signoff/chivra_schematic.toml` of the same day. The rows on the whole
 core, extracted with resistance so that its supply network and top-level
 wiring are judged, come from `signoff run signoff/chivra_core.toml` of the
-same day at tt, ss_hot, ss_cold and ff_hot. Every band is swept in 25 MHz
-steps with both ends included. The datasheet (`doc/datasheet.rst`) gives the
+same design at tt, ss_hot, ss_cold, ff_hot and tt_lv_hot (typical
+transistors at 1.62 V and 85 C, where the core's S21 at 1.5 GHz is least).
+Every band is swept in 25 MHz steps with both ends included. The datasheet (`doc/datasheet.rst`) gives the
 same figures with their least and greatest values, the typical curves, the
 block budget and the supply network.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| S21, least over 0.1 to 1.5 GHz | at least 12 dB | 13.97 dB | 12.52 dB (ff_hot) | extracted leaves | met |
-| Noise figure, greatest over 0.2 to 1.5 GHz | at most 5 dB | 4.44 dB | 5.36 dB (ss_hot), 5.07 dB (ff_hot) | extracted leaves | out of reach, printed as unmet |
-| S11, greatest over 0.1 to 1.5 GHz | at most -8 dB | -10.24 dB | -8.17 dB (ss_cold) | extracted leaves | met |
-| Input 1 dB compression at 1 GHz | at least -20 dBm | -18.41 dBm | -19.68 dBm (ss_cold) | extracted leaves | met |
-| Input 1 dB compression at 1 GHz (project row) | at least -20 dBm | -18.47 dBm | -19.82 dBm (ss_cold) | schematic | met |
+| S21, least over 0.1 to 1.5 GHz | at least 12 dB | 14.10 dB | 12.59 dB (ff_hot) | extracted leaves | met |
+| Noise figure, greatest over 0.2 to 1.5 GHz | at most 5 dB | 4.43 dB | 5.35 dB (ss_hot), 5.06 dB (ff_hot) | extracted leaves | out of reach, printed as unmet |
+| S11, greatest over 0.1 to 1.5 GHz | at most -8 dB | -10.33 dB | -8.25 dB (ss_cold) | extracted leaves | met |
+| Input 1 dB compression at 1 GHz | at least -20 dBm | -18.48 dBm | -19.76 dBm (ss_cold) | extracted leaves | met |
+| Input 1 dB compression at 1 GHz (project row) | at least -20 dBm | -18.52 dBm | -19.87 dBm (ss_cold) | schematic | met |
 | Active power, EN high | at most 25 mW at tt | 24.72 mW | | extracted leaves | met |
 | Power-down supply current | at most 2 uA at ff_hot | 0.003 uA | 0.020 uA (ff_hot) | extracted leaves | met |
 | Wake-up to within 1 dB, -40 dBm tone | at most 500 ns | 261.5 ns | 348.5 ns (ss_hot) | extracted leaves | met |
-| Burst tone gain in the rx_valid window, EN from chivra_duty under d_cosim, 32 MHz | at least 12 dB | 14.63 dB | 13.10 dB (ff_hot) | extracted leaves | met |
-| Burst tone gain at 50 MHz, at ss_hot (project row) | at least 12 dB | | 14.77 dB (ss_hot) | extracted leaves | met |
-| Rollett K, least over 10 MHz to 20 GHz | at least 1 | 426 | 302 (ff_cold) | extracted leaves | met |
+| Burst tone gain in the rx_valid window, EN from chivra_duty under d_cosim, 32 MHz | at least 12 dB | 14.69 dB | 13.13 dB (ff_hot) | extracted leaves | met |
+| Burst tone gain at 50 MHz, at ss_hot (project row) | at least 12 dB | | 14.87 dB (ss_hot) | extracted leaves | met |
+| Rollett K, least over 10 MHz to 20 GHz | at least 1 | 382 | 277 (ff_cold) | extracted leaves | met |
 | Rollett abs(Delta), greatest | at most 1 | 0.813 | 0.824 (ss_hot) | extracted leaves | met |
-| Stage 1 loop phase margin, input open | at least 45 deg | 69.4 deg | 66.9 deg (ss_hot) | extracted leaves | met |
+| Stage 1 loop phase margin, input open | at least 45 deg | 69.1 deg | 66.5 deg (ss_hot) | extracted leaves | met |
 | Reference current after start-up, least of three cases | at least 10 uA | 35.4 uA | 23.3 uA (ss_cold) | extracted leaves | met |
 | Stage 1 current after start-up, least of three cases | at least 2 mA | 5.17 mA | 3.19 mA (ss_cold) | extracted leaves | met |
-| S21, 20 mismatch samples at tt | at least 12 dB | 13.00 dB (worst sample) | | extracted leaves | met |
-| Model against circuit, abs S21 error at 1 GHz | at most 0.5 dB | 0.009 dB | 0.031 dB (ss_hot) | model and extracted leaves | met |
+| S21, 20 mismatch samples at tt | at least 12 dB | 13.59 dB (worst sample) | | extracted leaves | met |
+| Model against circuit, abs S21 error at 1 GHz | at most 0.5 dB | 0.012 dB | 0.012 dB (ff_cold) | model and extracted leaves | met |
 | Model against circuit, energy per wake over 800 ns (project row) | at most 5% | 0.08% | 0.24% (ff_hot) | model and extracted leaves | met |
 | Controller testbench at 32 and 50 MHz: failed checks, checks made | 0, at least 100 | 0 of 2,323,050 | | RTL in Icarus | met |
 | Controller reset test: unknown outputs | 0 | 0 | | RTL in Icarus | met |
 | Controller flow on sky130hd at 50 MHz: violations, worst slack slow and fast (5% derate) | 0, at least 0 ns | 0, 0.208 ns, 0.283 ns | | routed netlist | met |
-| Noise figure at tt (stretch) | at most 3.5 dB | 4.44 dB | | extracted leaves | missed |
-| S11 at every corner (stretch) | at most -10 dB | -10.24 dB | -8.17 dB (ss_cold) | extracted leaves | missed |
+| Noise figure at tt (stretch) | at most 3.5 dB | 4.43 dB | | extracted leaves | missed |
+| S11 at every corner (stretch) | at most -10 dB | -10.33 dB | -8.25 dB (ss_cold) | extracted leaves | missed |
 | Active power, EN high, operating point (project row) | at most 25 mW at tt | 24.61 mW | | core with resistance | met |
-| S21, least over 0.1 to 1.5 GHz, at ss_cold, ss_hot and ff_hot (project row) | at least 12 dB | | 12.03 dB (ff_hot) | core with resistance | met |
+| S21, least over 0.1 to 1.5 GHz, at ss_cold, ss_hot, ff_hot and tt at 1.62 V, 85 C (project row) | at least 12 dB | | 12.14 dB (ff_hot, and 12.14 dB at tt, 1.62 V, 85 C) | core with resistance | met |
 | S11, greatest over 0.1 to 1.5 GHz, at ss_cold, ss_hot and ff_hot (project row) | at most -8 dB | | -8.04 dB (ss_cold) | core with resistance | met |
-| S21 at 1 GHz (project row) | at least 12 dB | 14.58 dB | 13.04 dB (ff_hot) | core with resistance | met |
-| Noise figure at ss_hot (project stretch row) | at most 5 dB | | 6.68 dB (ss_hot) | core with resistance | missed |
+| S21 at 1 GHz (project row) | at least 12 dB | 14.66 dB | 13.08 dB (ff_hot) | core with resistance | met |
+| Noise figure at ss_hot (project stretch row) | at most 5 dB | | 6.66 dB (ss_hot) | core with resistance | missed |
 
 The noise figure row is out of reach: the specification's 80 pF input
 capacitor, the power row at tt and the 1.62 V supply leave no room for the
 current that would close it, and the three records that the locked row names
 are in `doc/notes/` (design notes on the noise figure records). It is printed
-as unmet with its best figures. Stage 2's degeneration, raised to hold the
-input compression point at ss_cold, costs it 0.04 dB at the hot corners
-(design note on the compression reference level).
+as unmet with its best figures. Stage 2's degeneration with its bypass
+capacitor C_S3, which hold the input compression point at ss_cold and the
+core's S21 at 1.62 V and 85 C, costs it 0.03 dB at the hot corners against
+the best kept design (design notes on the compression reference level and on
+the core's S21 at 1.62 V and 85 C).
 
 The mismatch samples draw in the order of the extracted netlist's devices,
-which the bias block's redraw for that change reordered, so the worst sample
-is not the same draw as before. On the schematic, where the order is fixed,
-the same 20 samples give a worst of 13.79 dB, 0.08 dB below the earlier
-design's, as the nominal gain falls (`signoff sim signoff/chivra.toml sparam
---schematic --samples 20 --corner tt` on both designs).
+so a change that adds or moves a device redraws them. The worst of the 20
+samples reads 13.59 dB.
 
 The supply network holds the drop from the VDD pin to every block's rail at
 ff_hot to 3.3 to 6.2 mV, and src1's source within 1.3 mV of its VP1
 replica's (core with resistance, the same run). On that core the noise
-figure at ss_hot reads 6.68 dB and S11 at ss_cold -8.04 dB, 0.04 dB inside
+figure at ss_hot reads 6.66 dB and S11 at ss_cold -8.04 dB, 0.04 dB inside
 its row, because the resistance of M2's and M1's gate access and of the
 devices' own contacts is not seen by capacitance-only extraction (design
 note on the core extracted with resistance).
