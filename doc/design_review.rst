@@ -392,10 +392,11 @@ The following table lists the findings.
      - Long listen transients at tt and the limiting corner only; RC power from a converged operating
        point.
      - CI wall time recorded in the README.
-     - 9 minutes 11 seconds on 8 cores at e9b9d43 (19 minutes 3 seconds at 671b379, 20 minutes 50
-       seconds and 124 CPU minutes at 49cdba4) with the RC core and without the listen mode; the
-       core's configuration runs beside the others because its extraction runs on one core (1.9
-       minutes at e9b9d43, 13.2 minutes at 671b379).
+     - 27 minutes 27 seconds on 8 cores at db4ff98 (9 minutes 11 seconds at e9b9d43, 19 minutes 3
+       seconds at 671b379, 20 minutes 50 seconds and 124 CPU minutes at 49cdba4) with the RC core at
+       five corners and without the listen mode; the core's configuration runs beside the others
+       because its extraction runs on one core (16.5 minutes at db4ff98, 1.9 minutes at e9b9d43,
+       13.2 minutes at 671b379).
    * - 40
      - The views leave out LP, and no check of an analog configuration reads the Liberty or the
        Verilog.

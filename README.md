@@ -170,13 +170,13 @@ core, beside the others), and prints the pending list and every bench
 figure. After a sign-off run, `make datasheet` regenerates the datasheet's
 tables and curves from it. CI runs `.ci/run`, which checks for the tools and
 calls `make test`. The whole of `.ci/run` on a fresh clone with an empty HOME
-took 9 minutes 11 seconds of wall time on 8 cores (run of 2026-12-21 at
-commit e9b9d43). In it `signoff run signoff/chivra.toml` reported 6.4
-minutes for its benches and 1.0 minute for its three planted faults, and
-`signoff run signoff/chivra_core.toml`, beside it, 1.9 minutes for its
-extraction with resistance and 5.7 minutes for its benches. The same
-command took 19 minutes 3 seconds at commit 671b379 on the same day, with
-13.2 minutes for that extraction.
+took 27 minutes 27 seconds of wall time on 8 cores (run of 2026-12-22 at
+commit db4ff98). In it `signoff run signoff/chivra.toml` reported 18.1
+minutes for its benches and 2.2 minutes for its three planted faults, and
+`signoff run signoff/chivra_core.toml`, beside it, 16.5 minutes for its
+extraction with resistance and 25.6 minutes for its benches. The same
+command took 9 minutes 11 seconds at commit e9b9d43 on 2026-12-21, with 1.9
+minutes for that extraction, which took 13.2 minutes at commit 671b379.
 
 Two runs stay outside CI and are recorded in the design review: `make review`
 (device margins on the schematic at every corner) and `make crossings` (the
