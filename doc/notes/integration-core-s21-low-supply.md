@@ -37,6 +37,6 @@ Sizes move the gain at every frequency together (M3 at 300 um also costs S11 at 
 
 ## Fix
 
-C_S3, a 0.46 pF cap_mim_m3_1 (15.9 by 14.2 um), is placed across R_S3 with its bottom plate on S3 and its top plate on VSS, drawn over M3 and M4's source half. Its plate joins R_S3's head alone, so the DC path that the VB2 replica copies is unchanged. The architecture change was reviewed by one reader given only the specification and the plan (design review, findings 55 to 62). With it, G3's input resistance turns negative above about 1 GHz (about -36 ohm at 1.5 GHz by hand), which S-parameters cannot judge, so a 10 mV, 20 ps pulse at the input was run on the extracted leaves at ff_cold and at ff, -40 C, 1.98 V with resistors and capacitors high, before and after the change. D2's ringing falls below 0.3 uV rms 0.75 ns after the pulse in both designs, and its rms in the window from 0.5 to 0.75 ns after the pulse is 9.1 uV against 7.1 uV at the high-gain crossing.
+C_S3, a 0.46 pF cap_mim_m3_1 (15.9 by 14.2 um), is placed across R_S3 with its bottom plate on S3 and its top plate on VSS, drawn over M3 and M4's source half. Its plate joins R_S3's head alone, so the DC path that the VB2 replica copies is unchanged. The architecture change was reviewed by one reader given the specification, the plan and the proposal with its schematic runs (design review, findings 55 to 62). With it, G3's input resistance turns negative in the band (about -36 ohm at 1.5 GHz by hand), which S-parameters cannot judge, so a 10 mV, 20 ps pulse at the input was run on the extracted leaves at ff_cold and at ff, -40 C, 1.98 V with resistors and capacitors high, before and after the change. D2's ringing falls below 0.3 uV rms 0.75 ns after the pulse in both designs, and its rms in the window from 0.5 to 0.75 ns after the pulse is 9.1 uV against 7.1 uV at the high-gain crossing.
 
 On the core extracted with resistance (`signoff run signoff/chivra_core.toml` on this design) S21 reads 12.14 dB at tt_lv_hot and 12.14 dB at ff_hot (from 12.03 dB), S11 at ss_cold -8.04 dB, the noise figure at ss_hot 6.66 dB (from 6.68 dB) and active power 24.61 mW at tt. On the extracted leaves (`signoff sim` of each bench) S21 at tt, 1.62 V, 85 C reads 12.80 dB (from 12.66 dB), the input P1dB -19.76 dBm at ss_cold (from -19.68 dBm) and -19.57 dBm at ss_hot (from -19.45 dBm), and the noise figure 5.35 dB at ss_hot and 5.06 dB at ff_hot. The cost falls on the listed high-gain crossing, whose P1dB moves from -21.14 to -21.24 dBm (0.096 dB, under the tenth that would rule the change out) as its gain rises from 16.35 to 16.44 dB.
